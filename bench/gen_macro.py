@@ -27,6 +27,9 @@ KEEPER = "@n.xdut.xarr.xsw{column}.xmpk.nsg13_lv_pmos[ids]"
 # take 200 ps
 MAX_STEP = {"checkerboard": "200p", "access": "100p", "wake": "200p", "active": "200p", "sleep": "200p"}
 
+LOOSE = "reltol=1e-3 cshunt=1e-17"
+OPTIONS = {"checkerboard": LOOSE, "access": LOOSE, "wake": LOOSE, "active": LOOSE, "sleep": LOOSE}
+
 
 def level(bit):
     return "{vdd}" if bit else "0"
@@ -166,9 +169,9 @@ def deck(name):
     lines += [
         f".csparam tstop = {stop}",
         ".csparam supply = {vdd}",
-        "* KLU takes half the time of the default solver here; gear with the tighter",
-        "* reltol is the only setting tried that never stopped with 'timestep too small'",
-        ".options klu method=gear reltol=1e-4",
+        "* KLU takes half the time of the default solver here; the node shunt lets gear",
+        "* converge at the looser tolerance, where it stopped with 'timestep too small'",
+        f".options klu method=gear {OPTIONS[name]}",
         ".control",
         *[f"save {' '.join(saved[i:i + 8])}" for i in range(0, len(saved), 8)],
         f"tran 20p $&tstop 0 {MAX_STEP[name]}",
