@@ -24,9 +24,9 @@ sequencer: build/netlist/arbos_seq.sp
 build/netlist/arbos_seq.sp: rtl/arbos_seq.sv flow/synth_seq.ys flow/synth_seq.sh flow/seq_spice.py
 	bash flow/synth_seq.sh
 
-# the main job: checkerboard and inverse at the typical corner
+# the main job: one checkerboard and inverse at tt, 1.2 V, 27 C, 50 MHz
 checkerboard: all
-	signoff sim $(CONFIG) checkerboard --corner tt
+	signoff sim $(CONFIG) checkerboard --corner tt --at vdd=1.2 --at period_ns=20
 
 # everything CI runs
 test: all
