@@ -456,9 +456,9 @@ xdut vdd 0 vddseq clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d1
 
 .csparam tstop = {25.2*tp}
 .csparam supply = {vdd}
-* KLU takes half the time of the default solver here; the node shunt lets gear
-* converge at the looser tolerance, where it stopped with 'timestep too small'
-.options klu method=gear reltol=1e-3 cshunt=1e-17
+* KLU takes half the time of the default solver here; without the node shunt
+* gear stopped with 'timestep too small' at any tolerance looser than 1e-4
+.options klu method=gear reltol=3e-4 cshunt=1e-17
 .control
 save v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4)
 save v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)

@@ -27,8 +27,11 @@ KEEPER = "@n.xdut.xarr.xsw{column}.xmpk.nsg13_lv_pmos[ids]"
 # take 200 ps
 MAX_STEP = {"checkerboard": "200p", "access": "100p", "wake": "200p", "active": "200p", "sleep": "200p"}
 
-LOOSE = "reltol=1e-3 cshunt=1e-17"
-OPTIONS = {"checkerboard": LOOSE, "access": LOOSE, "wake": LOOSE, "active": LOOSE, "sleep": LOOSE}
+# tolerance: at 1e-3 the sense amplifiers' output latches stopped the runs even
+# with the node shunt; the access bench times edges and keeps 1e-4, which is
+# within 1% of a 1e-5 reference
+LOOSE = "reltol=3e-4 cshunt=1e-17"
+OPTIONS = {"checkerboard": LOOSE, "access": "reltol=1e-4", "wake": LOOSE, "active": LOOSE, "sleep": LOOSE}
 
 
 def level(bit):
@@ -169,8 +172,8 @@ def deck(name):
     lines += [
         f".csparam tstop = {stop}",
         ".csparam supply = {vdd}",
-        "* KLU takes half the time of the default solver here; the node shunt lets gear",
-        "* converge at the looser tolerance, where it stopped with 'timestep too small'",
+        "* KLU takes half the time of the default solver here; without the node shunt",
+        "* gear stopped with 'timestep too small' at any tolerance looser than 1e-4",
         f".options klu method=gear {OPTIONS[name]}",
         ".control",
         *[f"save {' '.join(saved[i:i + 8])}" for i in range(0, len(saved), 8)],

@@ -52,7 +52,25 @@ With ``reltol=3e-4``, the access bench ran to its end (0 errors, access
 time 1.889 ns against 1.864 ns at ``1e-4``, and a quarter fewer Newton
 iterations), but the checkerboard and wake benches at tt and ss, 1.08 V,
 stopped at 36.0 and 43.8 ns, during the first wake-up (``signoff sim signoff/arbos.toml checkerboard wake --corner tt,ss
---at vdd=1.08``). Every whole-macro deck therefore stays at ``1e-4``.
+--at vdd=1.08``). Every whole-macro deck therefore stayed at ``1e-4``.
+
+A fourth try added a node shunt, ``reltol=1e-3 cshunt=1e-17``, which had
+run the access bench at tt, 1.08 V, -20 C and the checkerboard at sf,
+1.08 V to their ends. Over the checkerboard rows (``signoff sim
+signoff/arbos.toml checkerboard access wake active sleep``, schematic) it
+stopped again: the checkerboard at tt, 1.08 V at 551.8 ns, at ss, 1.08 V at
+1.39 us, and the 0.85 V, 10 MHz checkerboard at 3.15 us. A probe of the
+first stop (every node saved from 546 ns) shows the even columns' sense
+amplifier output latches flipping at that point, QB rising from 0 to 0.47 V
+in one step, with 1,313 Newton iterations on the last time point. The SR
+latch regenerates within a few picoseconds, and at ``1e-3`` the last
+accepted point is too loosely converged for any shorter step to follow it.
+At ``reltol=3e-4`` with the same shunt, the runs that had stopped, and the
+wake bench at tt and ss, which had stopped at ``3e-4`` without the shunt,
+ran to their ends with every figure met and 26 to 30% fewer time points
+than at ``1e-4``. The checkerboard, wake, active and sleep decks now use
+that setting. The access bench stays at ``1e-4``, because its access time
+moved by 2.9% at ``1e-3`` (see the simulation cost).
 
 Late sense enable and slow read path
 ------------------------------------
@@ -121,3 +139,14 @@ size. With a 200 ps limit the same three runs pass that point; the
 checkerboard, wake and sleep decks now take 200 ps, as the active bench
 already did. In the second CI run every whole-macro run ended, with all
 rows met, at the cost of 12 to 15% more time points on the checkerboard.
+
+A 1 ns limit still fails with the node shunt. A probe of the checkerboard
+at sf, 1.08 V, -20 C (``reltol=1e-3 cshunt=1e-17``, every node saved from
+30 ns) stopped at 36.3 ns. ngspice had grown its step to 0.6 to 0.8 ns on
+the smooth VDDP ramp. In the last two accepted steps VDDP went from 0.65
+to 0.73 V while a node of the sense-trigger chain and all 32 bit lines
+moved by 0.1 to 0.25 V in each step, as the periphery's first stages
+resolved from their unpowered state. From that point no step converged. The limit is therefore kept at
+200 ps, which crosses the ramp in steps short enough for each stage's
+resolution to be followed.
+
