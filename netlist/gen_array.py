@@ -17,7 +17,7 @@ def wire_ff(length_um):
     return round(length_um * WIRE_FF_PER_UM, 1)
 
 
-def array_netlist():
+def array_netlist(wire_loads=True):
     bit_lines = " ".join(f"BL{c}" for c in range(COLUMNS))
     bit_lines_bar = " ".join(f"BLB{c}" for c in range(COLUMNS))
     word_lines = " ".join(f"WL{r}" for r in range(ROWS))
@@ -35,15 +35,17 @@ def array_netlist():
         lines.append(f"xsw{c} VDDC{c} WA WA_N VDD VSS arbos_colsw")
         for r in range(ROWS):
             lines.append(f"xc{r}_{c} BL{c} BLB{c} WL{r} VDDC{c} VDD VSS arbos_bitcell")
-        lines.append(f"xwbl{c} BL{c} VSS cparasitic c={wire_ff(column_um)}f")
-        lines.append(f"xwblb{c} BLB{c} VSS cparasitic c={wire_ff(column_um)}f")
-        lines.append(f"xwvc{c} VDDC{c} VSS cparasitic c={wire_ff(column_um)}f")
-    lines.append("")
-    lines.append("* word lines and switch controls")
-    for r in range(ROWS):
-        lines.append(f"xwwl{r} WL{r} VSS cparasitic c={wire_ff(row_um)}f")
-    lines.append(f"xwwa WA VSS cparasitic c={wire_ff(row_um)}f")
-    lines.append(f"xwwan WA_N VSS cparasitic c={wire_ff(row_um)}f")
+        if wire_loads:
+            lines.append(f"xwbl{c} BL{c} VSS cparasitic c={wire_ff(column_um)}f")
+            lines.append(f"xwblb{c} BLB{c} VSS cparasitic c={wire_ff(column_um)}f")
+            lines.append(f"xwvc{c} VDDC{c} VSS cparasitic c={wire_ff(column_um)}f")
+    if wire_loads:
+        lines.append("")
+        lines.append("* word lines and switch controls")
+        for r in range(ROWS):
+            lines.append(f"xwwl{r} WL{r} VSS cparasitic c={wire_ff(row_um)}f")
+        lines.append(f"xwwa WA VSS cparasitic c={wire_ff(row_um)}f")
+        lines.append(f"xwwan WA_N VSS cparasitic c={wire_ff(row_um)}f")
     lines.append(".ends arbos_array")
     return "\n".join(lines) + "\n"
 
@@ -51,6 +53,9 @@ def array_netlist():
 if __name__ == "__main__":
     import sys
 
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("arbos_array.sp")
+    # --drawn leaves the estimated wire loads out: LVS holds the drawn array to that netlist
+    drawn = "--drawn" in sys.argv
+    paths = [arg for arg in sys.argv[1:] if arg != "--drawn"]
+    target = Path(paths[0]) if paths else Path(__file__).with_name("arbos_array.sp")
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(array_netlist())
+    target.write_text(array_netlist(wire_loads=not drawn))
