@@ -31,82 +31,87 @@ vclk clk_src 0 pwl(0 0 {0.5*tp-100p/2} 0 {0.5*tp+100p/2} {vdd} {1*tp-100p/2} {vd
 + {17*tp+100p/2} 0)
 xbclk clk clk_src vbench 0 sg13g2_buf_8
 
-* inputs, changed right after the hold time
-vsleep sleep_src 0 pwl(0 {vdd} {0.5*tp+0.2n} {vdd} {0.5*tp+0.2n+100p} 0)
+* inputs, changed exactly one hold time after the edge
+vsleep sleep_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0)
 xbsleep sleep sleep_src vbench 0 sg13g2_buf_4
-ven en_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {15.5*tp+0.2n} {vdd}
-+ {15.5*tp+0.2n+100p} 0)
+ven en_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {15.5*tp+0.3n-100p/2} {vdd}
++ {15.5*tp+0.3n+100p/2} 0)
 xben en en_src vbench 0 sg13g2_buf_4
-vwe we_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {7.5*tp+0.2n} {vdd} {7.5*tp+0.2n+100p}
-+ 0 {10.5*tp+0.2n} 0 {10.5*tp+0.2n+100p} {vdd} {12.5*tp+0.2n} {vdd} {12.5*tp+0.2n+100p} 0)
+vwe we_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {10.5*tp+0.3n-100p/2} 0 {10.5*tp+0.3n+100p/2} {vdd} {12.5*tp+0.3n-100p/2}
++ {vdd} {12.5*tp+0.3n+100p/2} 0)
 xbwe we we_src vbench 0 sg13g2_buf_4
-va0 a0_src 0 pwl(0 0 {6.5*tp+0.2n} 0 {6.5*tp+0.2n+100p} {vdd} {7.5*tp+0.2n} {vdd} {7.5*tp+0.2n+100p}
-+ 0 {8.5*tp+0.2n} 0 {8.5*tp+0.2n+100p} {vdd} {9.5*tp+0.2n} {vdd} {9.5*tp+0.2n+100p} 0 {11.5*tp+0.2n}
-+ 0 {11.5*tp+0.2n+100p} {vdd} {12.5*tp+0.2n} {vdd} {12.5*tp+0.2n+100p} 0 {13.5*tp+0.2n} 0
-+ {13.5*tp+0.2n+100p} {vdd} {14.5*tp+0.2n} {vdd} {14.5*tp+0.2n+100p} 0)
+va0 a0_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba0 a0 a0_src vbench 0 sg13g2_buf_4
-va1 a1_src 0 pwl(0 0 {6.5*tp+0.2n} 0 {6.5*tp+0.2n+100p} {vdd} {7.5*tp+0.2n} {vdd} {7.5*tp+0.2n+100p}
-+ 0 {8.5*tp+0.2n} 0 {8.5*tp+0.2n+100p} {vdd} {9.5*tp+0.2n} {vdd} {9.5*tp+0.2n+100p} 0 {11.5*tp+0.2n}
-+ 0 {11.5*tp+0.2n+100p} {vdd} {12.5*tp+0.2n} {vdd} {12.5*tp+0.2n+100p} 0 {13.5*tp+0.2n} 0
-+ {13.5*tp+0.2n+100p} {vdd} {14.5*tp+0.2n} {vdd} {14.5*tp+0.2n+100p} 0)
+va1 a1_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba1 a1 a1_src vbench 0 sg13g2_buf_4
-va2 a2_src 0 pwl(0 0 {6.5*tp+0.2n} 0 {6.5*tp+0.2n+100p} {vdd} {7.5*tp+0.2n} {vdd} {7.5*tp+0.2n+100p}
-+ 0 {8.5*tp+0.2n} 0 {8.5*tp+0.2n+100p} {vdd} {9.5*tp+0.2n} {vdd} {9.5*tp+0.2n+100p} 0 {11.5*tp+0.2n}
-+ 0 {11.5*tp+0.2n+100p} {vdd} {12.5*tp+0.2n} {vdd} {12.5*tp+0.2n+100p} 0 {13.5*tp+0.2n} 0
-+ {13.5*tp+0.2n+100p} {vdd} {14.5*tp+0.2n} {vdd} {14.5*tp+0.2n+100p} 0)
+va2 a2_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba2 a2 a2_src vbench 0 sg13g2_buf_4
-va3 a3_src 0 pwl(0 0 {6.5*tp+0.2n} 0 {6.5*tp+0.2n+100p} {vdd} {7.5*tp+0.2n} {vdd} {7.5*tp+0.2n+100p}
-+ 0 {8.5*tp+0.2n} 0 {8.5*tp+0.2n+100p} {vdd} {9.5*tp+0.2n} {vdd} {9.5*tp+0.2n+100p} 0 {11.5*tp+0.2n}
-+ 0 {11.5*tp+0.2n+100p} {vdd} {12.5*tp+0.2n} {vdd} {12.5*tp+0.2n+100p} 0 {13.5*tp+0.2n} 0
-+ {13.5*tp+0.2n+100p} {vdd} {14.5*tp+0.2n} {vdd} {14.5*tp+0.2n+100p} 0)
+va3 a3_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba3 a3 a3_src vbench 0 sg13g2_buf_4
-vd0 d0_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd0 d0_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd0 d0 d0_src vbench 0 sg13g2_buf_4
-vd1 d1_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd1 d1_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd1 d1 d1_src vbench 0 sg13g2_buf_4
-vd2 d2_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd2 d2_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd2 d2 d2_src vbench 0 sg13g2_buf_4
-vd3 d3_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd3 d3_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd3 d3 d3_src vbench 0 sg13g2_buf_4
-vd4 d4_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd4 d4_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd4 d4 d4_src vbench 0 sg13g2_buf_4
-vd5 d5_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd5 d5_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd5 d5 d5_src vbench 0 sg13g2_buf_4
-vd6 d6_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd6 d6_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd6 d6 d6_src vbench 0 sg13g2_buf_4
-vd7 d7_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd7 d7_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd7 d7 d7_src vbench 0 sg13g2_buf_4
-vd8 d8_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd8 d8_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd8 d8 d8_src vbench 0 sg13g2_buf_4
-vd9 d9_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd} {6.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd9 d9_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd9 d9 d9_src vbench 0 sg13g2_buf_4
-vd10 d10_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd}
-+ {6.5*tp+0.2n+100p} 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd10 d10_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd10 d10 d10_src vbench 0 sg13g2_buf_4
-vd11 d11_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd}
-+ {6.5*tp+0.2n+100p} 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd11 d11_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd11 d11 d11_src vbench 0 sg13g2_buf_4
-vd12 d12_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd}
-+ {6.5*tp+0.2n+100p} 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd12 d12_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd12 d12 d12_src vbench 0 sg13g2_buf_4
-vd13 d13_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd}
-+ {6.5*tp+0.2n+100p} 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd13 d13_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd13 d13 d13_src vbench 0 sg13g2_buf_4
-vd14 d14_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd}
-+ {6.5*tp+0.2n+100p} 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd14 d14_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd14 d14 d14_src vbench 0 sg13g2_buf_4
-vd15 d15_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {6.5*tp+0.2n} {vdd}
-+ {6.5*tp+0.2n+100p} 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd})
+vd15 d15_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd15 d15 d15_src vbench 0 sg13g2_buf_4
 
 * each Q drives a standard-cell input and wire

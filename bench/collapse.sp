@@ -30,6 +30,18 @@ vtpur gpur Q {shift_pu}
 xpur QB gpur VDDC VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends weak_bitcell
 
+* copy of the inverter that the written node QB drives, with the cell's own
+* shifts and its gate on its drain, so OUT sits at the switching point. Its
+* supply follows VDDC through a unity vcvs, which gives the switching point
+* at the cell supply of each moment and draws nothing from VDDC.
+.subckt partner_inverter OUT VDDC VDD VSS shift_n=0 shift_p=0
+esup sup VSS VDDC VSS 1
+vtn gn OUT {shift_n}
+xn OUT gn VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+vtp gp OUT {shift_p}
+xp OUT gp sup VDD sg13_lv_pmos w=0.15u l=0.13u
+.ends partner_inverter
+
 * supplies
 vsup vdd 0 {vdd}
 vperiph vddp 0 {vdd}
@@ -133,6 +145,10 @@ xb13 blb blbb wl13 vddcb vdd 0 arbos_bitcell
 xb14 blb blbb wl14 vddcb vdd 0 arbos_bitcell
 xb15 blb blbb wl15 vddcb vdd 0 arbos_bitcell
 
+* switching points of the partners of the written nodes
+xspa spa vddca vdd 0 partner_inverter
+xspb spb vddcb vdd 0 partner_inverter shift_n={-shift_pd} shift_p={-shift_pu}
+
 * initial data
 * the written cells hold 1 and take 0, the others alternate so that both
 * states load the column; a symmetric cell left to the operating point can
@@ -169,7 +185,7 @@ xb15 blb blbb wl15 vddcb vdd 0 arbos_bitcell
 .csparam t_edge = {t_edge}
 .csparam t_stop = {t_fall + 4n}
 .control
-save v(wl0) v(wa) v(vddca) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb)
+save v(wl0) v(wa) v(vddca) v(vddcb) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb) v(spa) v(spb)
 tran 5p $&t_stop
 let half = supply / 2
 let near = 0.95 * supply
@@ -217,6 +233,22 @@ if vecmin(flip_b) lt 0
 else
   echo "weak cell never flips"
 end
+
+* written 1 against the switching point of its partner as WL falls. The
+* driver leaves that bit line floating, and the old 0 has pulled it down.
+meas tran written_v find v(xa0.qb) at=$&t_wl_fall > /dev/null
+meas tran switch_v find v(spa) at=$&t_wl_fall > /dev/null
+meas tran weak_written_v find v(xb0.qb) at=$&t_wl_fall > /dev/null
+meas tran weak_switch_v find v(spb) at=$&t_wl_fall > /dev/null
+meas tran weak_vddc_v find v(vddcb) at=$&t_wl_fall > /dev/null
+let written_margin_mv = (written_v - switch_v) * 1000
+let weak_written_margin_mv = (weak_written_v - weak_switch_v) * 1000
+echo "written_margin_mv = $&written_margin_mv"
+echo "weak_written_v = $&weak_written_v"
+echo "weak_switch_v = $&weak_switch_v"
+echo "weak_vddc_v = $&weak_vddc_v"
+echo "weak_written_margin_mv = $&weak_written_margin_mv"
+
 let write_ok = (v(xa0.q)[last] lt 0.1 * supply) * (v(xa0.qb)[last] gt 0.9 * supply)
 let weak_write_ok = (v(xb0.q)[last] lt 0.1 * supply) * (v(xb0.qb)[last] gt 0.9 * supply)
 echo "v_col_v = $&v_col_v"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro decks bench/{checkerboard,access,wake,active,sleep}.sp."""
+"""Types out the whole-macro decks bench/{checkerboard,access,wake,active,sleep,sleep_high}.sp."""
 
 import sys
 from pathlib import Path
@@ -14,9 +14,11 @@ TITLES = {
     "wake": "wake-up after a long and a short sleep, with accesses on the entry edges",
     "active": "supply current of alternating writes and reads at full rate",
     "sleep": "sleep current with the pattern stored and the clock stopped",
+    "sleep_high": "sleep current with every input pin held high and the clock stopped high",
 }
 
-INPUT_SETTLE = "0.2n"
+# inputs cross half supply exactly one stated hold time after the clock does
+INPUT_SETTLE = "0.3n"
 SOURCE_EDGE = "100p"
 Q_WIRE_FF = 5
 
@@ -25,13 +27,18 @@ KEEPER = "@n.xdut.xarr.xsw{column}.xmpk.nsg13_lv_pmos[ids]"
 # step limit: the access bench times edges; at 1 ns the checkerboard at sf,
 # 1.08 V stopped with 'timestep too small' while VDDP rose, so the others
 # take 200 ps
-MAX_STEP = {"checkerboard": "200p", "access": "100p", "wake": "200p", "active": "200p", "sleep": "200p"}
+MAX_STEP = {"checkerboard": "200p", "access": "100p", "wake": "200p", "active": "200p", "sleep": "200p",
+            "sleep_high": "200p"}
 
 # tolerance: at 1e-3 the sense amplifiers' output latches stopped the runs even
 # with the node shunt; the access bench times edges and keeps 1e-4, which is
 # within 1% of a 1e-5 reference
 LOOSE = "reltol=3e-4 cshunt=1e-17"
-OPTIONS = {"checkerboard": LOOSE, "access": "reltol=1e-4", "wake": LOOSE, "active": LOOSE, "sleep": LOOSE}
+OPTIONS = {"checkerboard": LOOSE, "access": "reltol=1e-4", "wake": LOOSE, "active": LOOSE, "sleep": LOOSE,
+           "sleep_high": LOOSE}
+
+# pins whose current the sleep_high bench measures through its sense sources
+PINS = ["clk", "sleep", "reset_n", "en", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
 
 
 def level(bit):
@@ -39,12 +46,12 @@ def level(bit):
 
 
 def change_time(k):
-    # inputs of cycle k change right after edge k - 1
-    return f"{{{k - 0.5}*tp+{INPUT_SETTLE}}}"
+    # inputs of cycle k change one hold time after edge k - 1
+    return f"{{{k - 0.5}*tp+{INPUT_SETTLE}-{SOURCE_EDGE}/2}}"
 
 
 def ramp_end(k):
-    return f"{{{k - 0.5}*tp+{INPUT_SETTLE}+{SOURCE_EDGE}}}"
+    return f"{{{k - 0.5}*tp+{INPUT_SETTLE}+{SOURCE_EDGE}/2}}"
 
 
 def pwl(values):
@@ -56,13 +63,18 @@ def pwl(values):
     return "pwl(" + " ".join(points) + ")"
 
 
-def clock_pwl(cycles):
+def clock_pwl(cycles, rest=0):
+    # a stopped clock rests at the level rest, reached at the edge it skips
     points = ["0 0"]
+    high = False
     for k, cycle in enumerate(cycles):
-        if not cycle.clock:
+        if not cycle.clock and (high or not rest):
             continue
         points.append(f"{{{k + 0.5}*tp-{SOURCE_EDGE}/2}} 0")
         points.append(f"{{{k + 0.5}*tp+{SOURCE_EDGE}/2}} {{vdd}}")
+        high = not cycle.clock
+        if high:
+            continue
         points.append(f"{{{k + 1}*tp-{SOURCE_EDGE}/2}} {{vdd}}")
         points.append(f"{{{k + 1}*tp+{SOURCE_EDGE}/2}} 0")
     return "pwl(" + " ".join(points) + ")"
@@ -97,6 +109,10 @@ def wrap(line, width=100):
 def deck(name):
     seq = SEQUENCES[name]()
     cycles = seq.cycles
+
+    def pin(net):
+        return f"{net}_drv" if seq.pin_current else net
+
     held = carried(cycles)
     inputs = {
         "sleep": [c.sleep for c in cycles],
@@ -122,18 +138,24 @@ def deck(name):
         "",
         "* reset released a quarter period before edge 0",
         f"vrst reset_src 0 pwl(0 0 {{0.25*tp}} 0 {{0.25*tp+{SOURCE_EDGE}}} {{vdd}})",
-        "xbrst reset_n reset_src vbench 0 sg13g2_buf_4",
+        f"xbrst {pin('reset_n')} reset_src vbench 0 sg13g2_buf_4",
         "",
         "* clock",
-        wrap(f"vclk clk_src 0 {clock_pwl(cycles)}"),
-        "xbclk clk clk_src vbench 0 sg13g2_buf_8",
+        wrap(f"vclk clk_src 0 {clock_pwl(cycles, seq.clock_rest)}"),
+        f"xbclk {pin('clk')} clk_src vbench 0 sg13g2_buf_8",
         "",
-        "* inputs, changed right after the hold time",
+        "* inputs, changed exactly one hold time after the edge",
     ]
     for net, values in inputs.items():
         lines.append(wrap(f"v{net} {net}_src 0 {pwl(values)}"))
-        lines.append(f"xb{net} {net} {net}_src vbench 0 sg13g2_buf_4")
+        lines.append(f"xb{net} {pin(net)} {net}_src vbench 0 sg13g2_buf_4")
     lines.append("")
+    if seq.pin_current:
+        lines.append("* sense sources between each driver and its pin, so the drivers' own")
+        lines.append("* leakage is not counted")
+        for net in PINS:
+            lines.append(f"vpin_{net} {net} {net}_drv 0")
+        lines.append("")
     lines.append("* each Q drives a standard-cell input and wire")
     for bit in range(BITS):
         lines.append(f"xlq{bit} qload{bit} q{bit} vdd 0 sg13g2_inv_1")
@@ -163,6 +185,10 @@ def deck(name):
         saved += [f"v(xdut.wl{r})" for r in range(WORDS)]
         saved += [f"v(xdut.bl{c})" for c in range(BITS)]
         saved += [f"v(xdut.blb{c})" for c in range(BITS)]
+    if name == "wake":
+        saved += ["v(xdut.iso)"]
+    if seq.pin_current:
+        saved += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
     saved += ["i(vdd)", "i(vseq)"]
     if name == "active":
         # keeper current of every collapse switch, read from the device itself

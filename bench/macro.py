@@ -1,7 +1,7 @@
 """Figures of the whole-macro benches from the waveforms their decks write.
 
 Run from the project root after the deck, with SIGNOFF_DIR set to its run folder:
-    python3 bench/macro.py checkerboard|access|wake|active|sleep
+    python3 bench/macro.py checkerboard|access|wake|active|sleep|sleep_high
 """
 
 import math
@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model.access import access_time, crossings, read_wrdata  # noqa: E402
-from gen_macro import KEEPER  # noqa: E402
+from gen_macro import KEEPER, PINS  # noqa: E402
 from sequences import BITS, SEQUENCES, WORDS  # noqa: E402
 
 SAMPLE_BEFORE_EDGE = 0.1e-9
@@ -56,11 +56,15 @@ class Run:
         self.tp = period_s()
         names = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
         names += ["i(vdd)", "i(vseq)"]
-        if bench != "sleep":
+        if bench not in ("sleep", "sleep_high"):
             names += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
             names += [f"v(xdut.wl{r})" for r in range(WORDS)]
             names += [f"v(xdut.bl{c})" for c in range(BITS)]
             names += [f"v(xdut.blb{c})" for c in range(BITS)]
+        if bench == "wake":
+            names += ["v(xdut.iso)"]
+        if bench == "sleep_high":
+            names += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
         if bench == "active":
             names += [KEEPER.format(column=c) for c in range(BITS)]
         self.wave = read_wrdata(folder / "macro.dat", names)
@@ -210,6 +214,53 @@ class Run:
                 lowest = min(lowest, 100 * self.at("v(xdut.vddp)", self.edge(k + 3)) / self.vdd)
         return lowest
 
+    def entries(self):
+        return [k for k, c in enumerate(self.seq.cycles)
+                if k > 0 and c.clock and c.sleep == 1 and self.seq.cycles[k - 1].sleep == 0]
+
+    def q_crossings(self, start, stop):
+        mask = self.window(start, stop)
+        count = 0
+        for bit in range(BITS):
+            for rising in (True, False):
+                count += len(crossings(self.time[mask], self.wave[f"v(q{bit})"][mask], self.vdd / 2, rising))
+        return count
+
+    # Q edges from entry edge 2 until ISO rises, which gates Q to 0
+    def q_entry_changes(self):
+        changes = 0
+        for k in self.entries():
+            start = self.edge(k + 1)
+            iso = crossings(self.time, self.wave["v(xdut.iso)"], self.vdd / 2, True)
+            iso = iso[(iso > start) & (iso < self.edge(k + 3))]
+            if len(iso) == 0:
+                return math.inf
+            changes += self.q_crossings(start, iso[0])
+        return changes
+
+    # Q bits at 1 between READY rising and the edge of the first read, after each wake-up
+    def q_before_first_read(self):
+        releases = crossings(self.time, self.wave["v(sleep)"], self.vdd / 2, False)
+        ready = crossings(self.time, self.wave["v(ready)"], self.vdd / 2, True)
+        if len(releases) == 0:
+            raise ValueError("SLEEP never falls")
+        bits = 0
+        for index, release in enumerate(releases):
+            following = releases[index + 1] if index + 1 < len(releases) else math.inf
+            rises = ready[(ready > release) & (ready < following)]
+            if len(rises) == 0:
+                return math.inf
+            first = [k for k, _ in self.reads() if rises[0] < self.edge(k) < following]
+            if not first:
+                raise ValueError(f"no read after the wake-up at {release:.4g} s")
+            mask = self.window(rises[0], self.edge(first[0]))
+            for bit in range(BITS):
+                level = self.wave[f"v(q{bit})"]
+                ends = [self.at(f"v(q{bit})", rises[0]), self.at(f"v(q{bit})", self.edge(first[0]))]
+                if max([*level[mask], *ends]) > self.vdd / 2:
+                    bits += 1
+        return bits
+
     def mean_current_ua(self, names, start, stop):
         mask = self.window(start, stop)
         t = self.time[mask]
@@ -237,6 +288,8 @@ def main(argv):
     if bench == "wake":
         figures["t_ready_ns"] = run.t_ready_ns()
         figures["vddp_edge4_pct"] = run.vddp_edge4_pct()
+        figures["q_entry_changes"] = run.q_entry_changes()
+        figures["q_before_first_read"] = run.q_before_first_read()
     if bench == "active":
         # the last 16 cycles alternate write and read
         last = len(run.seq.cycles) - 1
@@ -247,10 +300,16 @@ def main(argv):
         # the keeper conducts from VDD only while its column is collapsed
         keepers = [KEEPER.format(column=c) for c in range(BITS)]
         figures["i_keeper_ua"] = -run.mean_current_ua(keepers, start, stop)
-    if bench == "sleep":
+    if bench in ("sleep", "sleep_high"):
         stop = run.time[-1]
         figures["i_sleep_ua"] = run.mean_current_ua(["i(vdd)"], stop - 5 * run.tp, stop)
         figures["i_sleep_seq_ua"] = run.mean_current_ua(["i(vseq)"], stop - 5 * run.tp, stop)
+    if bench == "sleep_high":
+        # pin currents from the sense sources, so the drivers' own leakage is left out
+        pins = [f"i(vpin_{net})" for net in PINS]
+        figures["i_pins_ua"] = run.mean_current_ua(pins, stop - 5 * run.tp, stop)
+        figures["i_vdd_pins_ua"] = run.mean_current_ua(["i(vdd)", *pins], stop - 5 * run.tp, stop)
+        figures["vddp_v"] = run.at("v(xdut.vddp)", stop)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

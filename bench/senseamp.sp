@@ -25,8 +25,8 @@ xbpre pre_n pre_in vddp 0 sg13g2_buf_4
 vsaein sae_in 0 pwl(0 0 {t_sae} 0 {t_sae + edge} {vdd} {t_off} {vdd} {t_off + edge} 0
 + {cycle + t_sae} 0 {cycle + t_sae + edge} {vdd} {cycle + t_off} {vdd} {cycle + t_off + edge} 0)
 xbsae sae sae_in vddp 0 sg13g2_buf_4
-vholdin hold_in 0 pwl(0 {vdd} 0.3n {vdd} {0.3n + edge} 0)
-xbhold pre_hold hold_in vddp 0 sg13g2_buf_1
+visoin iso_in 0 pwl(0 {vdd} 0.3n {vdd} {0.3n + edge} 0)
+xbiso iso iso_in vdd 0 sg13g2_buf_1
 vwlin wl_in 0 pwl(0 {vdd} {t_wl} {vdd} {t_wl + edge} 0 {t_wl_off} 0 {t_wl_off + edge} {vdd}
 + {cycle + t_wl} {vdd} {cycle + t_wl + edge} 0 {cycle + t_wl_off} 0 {cycle + t_wl_off + edge} {vdd})
 vwlsupa wla_sup 0 pwl(0 {level_a1} {cycle - 0.2n} {level_a1} {cycle - 0.1n} {level_a2})
@@ -47,7 +47,7 @@ xldwlb 0 wlb 0 0 sg13_lv_nmos w=6u l=0.13u
 xwwlb wlb 0 cparasitic c=9.6f
 
 * column
-xdut bl blb sae pre_hold q vddp 0 arbos_senseamp
+xdut bl blb sae iso q vddp 0 arbos_senseamp
 xpre bl blb pre_n vddp arbos_precharge
 xdrv bl blb lo lo vddp 0 arbos_writedrv
 xwbl bl 0 cparasitic c=7.6f
@@ -85,8 +85,10 @@ xwq q 0 cparasitic c=10f
 
 .csparam supply = {vdd}
 .csparam t_split = {cycle + t_sae}
-.csparam t_read = {cycle + t_sae + 0.8n}
-.csparam t_stop = {cycle + t_sae + 0.85n}
+* Q is read 2 ns after the SAE source edge: at ss, -20 C, 0.95 V it settles
+* about 1 ns after that edge, past the 0.8 ns read of the first bench
+.csparam t_read = {cycle + t_sae + 2n}
+.csparam t_stop = {cycle + t_sae + 2.05n}
 .control
 set noaskquit
 let half = supply / 2

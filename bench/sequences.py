@@ -1,10 +1,11 @@
 """Cycle sequences of the whole-macro benches.
 
 Cycle k holds the inputs that the rising clock edge k samples. Edge k is at
-(k + 0.5) periods, and the inputs of cycle k change 0.2 ns after edge k - 1,
-right after the hold time. Reset is released before edge 0, and SLEEP, where
-it falls, falls right after an edge, which is the worst alignment for the
-release-to-ready time.
+(k + 0.5) periods, and the inputs of cycle k cross half the supply exactly
+0.3 ns after edge k - 1, which is the macro's stated hold time, so every
+bench also checks the hold. Reset is released before edge 0, and SLEEP,
+where it falls, falls right after an edge, which is the worst alignment for
+the release-to-ready time.
 """
 
 from dataclasses import dataclass, field
@@ -34,6 +35,8 @@ class Sequence:
     cycles: list = field(default_factory=list)
     cells: list = field(default_factory=list)
     vddp_start: str = "on"
+    clock_rest: int = 0
+    pin_current: bool = False
 
     def add(self, **values):
         self.cycles.append(Cycle(**values))
@@ -164,10 +167,25 @@ def sleep():
     return seq
 
 
+def sleep_high():
+    # a host that keeps its bus after writing 0xFFFF to word 15, clock stopped high
+    seq = Sequence("sleep_high")
+    seq.cells = [address_word(a) for a in range(WORDS)]
+    seq.vddp_start = "off"
+    seq.clock_rest = 1
+    seq.pin_current = True
+    held = {"sleep": 1, "en": 1, "we": 1, "address": 15, "data": MASK, "note": "held"}
+    seq.add(**held)
+    for _ in range(10):
+        seq.add(clock=False, **held)
+    return seq
+
+
 SEQUENCES = {
     "checkerboard": checkerboard,
     "access": access,
     "wake": wake,
     "active": active,
     "sleep": sleep,
+    "sleep_high": sleep_high,
 }

@@ -17,7 +17,7 @@ xbrst reset_n reset_src vbench 0 sg13g2_buf_4
 vclk clk_src 0 pwl(0 0 {0.5*tp-100p/2} 0 {0.5*tp+100p/2} {vdd} {1*tp-100p/2} {vdd} {1*tp+100p/2} 0)
 xbclk clk clk_src vbench 0 sg13g2_buf_8
 
-* inputs, changed right after the hold time
+* inputs, changed exactly one hold time after the edge
 vsleep sleep_src 0 pwl(0 {vdd})
 xbsleep sleep sleep_src vbench 0 sg13g2_buf_4
 ven en_src 0 pwl(0 0)

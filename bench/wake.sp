@@ -61,64 +61,69 @@ vclk clk_src 0 pwl(0 0 {0.5*tp-100p/2} 0 {0.5*tp+100p/2} {vdd} {1*tp-100p/2} {vd
 + {55*tp+100p/2} 0 {55.5*tp-100p/2} 0 {55.5*tp+100p/2} {vdd} {56*tp-100p/2} {vdd} {56*tp+100p/2} 0)
 xbclk clk clk_src vbench 0 sg13g2_buf_8
 
-* inputs, changed right after the hold time
-vsleep sleep_src 0 pwl(0 {vdd} {0.5*tp+0.2n} {vdd} {0.5*tp+0.2n+100p} 0 {21.5*tp+0.2n} 0
-+ {21.5*tp+0.2n+100p} {vdd} {29.5*tp+0.2n} {vdd} {29.5*tp+0.2n+100p} 0 {50.5*tp+0.2n} 0
-+ {50.5*tp+0.2n+100p} {vdd})
+* inputs, changed exactly one hold time after the edge
+vsleep sleep_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0
++ {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {29.5*tp+0.3n-100p/2} {vdd}
++ {29.5*tp+0.3n+100p/2} 0 {50.5*tp+0.3n-100p/2} 0 {50.5*tp+0.3n+100p/2} {vdd})
 xbsleep sleep sleep_src vbench 0 sg13g2_buf_4
-ven en_src 0 pwl(0 0 {5.5*tp+0.2n} 0 {5.5*tp+0.2n+100p} {vdd} {22.5*tp+0.2n} {vdd}
-+ {22.5*tp+0.2n+100p} 0 {34.5*tp+0.2n} 0 {34.5*tp+0.2n+100p} {vdd} {51.5*tp+0.2n} {vdd}
-+ {51.5*tp+0.2n+100p} 0)
+ven en_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {22.5*tp+0.3n-100p/2} {vdd}
++ {22.5*tp+0.3n+100p/2} 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd} {51.5*tp+0.3n-100p/2}
++ {vdd} {51.5*tp+0.3n+100p/2} 0)
 xben en en_src vbench 0 sg13g2_buf_4
-vwe we_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd} {22.5*tp+0.2n} {vdd}
-+ {22.5*tp+0.2n+100p} 0)
+vwe we_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {22.5*tp+0.3n-100p/2} {vdd}
++ {22.5*tp+0.3n+100p/2} 0)
 xbwe we we_src vbench 0 sg13g2_buf_4
-va0 a0_src 0 pwl(0 0 {6.5*tp+0.2n} 0 {6.5*tp+0.2n+100p} {vdd} {7.5*tp+0.2n} {vdd} {7.5*tp+0.2n+100p}
-+ 0 {8.5*tp+0.2n} 0 {8.5*tp+0.2n+100p} {vdd} {9.5*tp+0.2n} {vdd} {9.5*tp+0.2n+100p} 0 {10.5*tp+0.2n}
-+ 0 {10.5*tp+0.2n+100p} {vdd} {11.5*tp+0.2n} {vdd} {11.5*tp+0.2n+100p} 0 {12.5*tp+0.2n} 0
-+ {12.5*tp+0.2n+100p} {vdd} {13.5*tp+0.2n} {vdd} {13.5*tp+0.2n+100p} 0 {14.5*tp+0.2n} 0
-+ {14.5*tp+0.2n+100p} {vdd} {15.5*tp+0.2n} {vdd} {15.5*tp+0.2n+100p} 0 {16.5*tp+0.2n} 0
-+ {16.5*tp+0.2n+100p} {vdd} {17.5*tp+0.2n} {vdd} {17.5*tp+0.2n+100p} 0 {18.5*tp+0.2n} 0
-+ {18.5*tp+0.2n+100p} {vdd} {19.5*tp+0.2n} {vdd} {19.5*tp+0.2n+100p} 0 {20.5*tp+0.2n} 0
-+ {20.5*tp+0.2n+100p} {vdd} {34.5*tp+0.2n} {vdd} {34.5*tp+0.2n+100p} 0 {35.5*tp+0.2n} 0
-+ {35.5*tp+0.2n+100p} {vdd} {36.5*tp+0.2n} {vdd} {36.5*tp+0.2n+100p} 0 {37.5*tp+0.2n} 0
-+ {37.5*tp+0.2n+100p} {vdd} {38.5*tp+0.2n} {vdd} {38.5*tp+0.2n+100p} 0 {39.5*tp+0.2n} 0
-+ {39.5*tp+0.2n+100p} {vdd} {40.5*tp+0.2n} {vdd} {40.5*tp+0.2n+100p} 0 {41.5*tp+0.2n} 0
-+ {41.5*tp+0.2n+100p} {vdd} {42.5*tp+0.2n} {vdd} {42.5*tp+0.2n+100p} 0 {43.5*tp+0.2n} 0
-+ {43.5*tp+0.2n+100p} {vdd} {44.5*tp+0.2n} {vdd} {44.5*tp+0.2n+100p} 0 {45.5*tp+0.2n} 0
-+ {45.5*tp+0.2n+100p} {vdd} {46.5*tp+0.2n} {vdd} {46.5*tp+0.2n+100p} 0 {47.5*tp+0.2n} 0
-+ {47.5*tp+0.2n+100p} {vdd} {48.5*tp+0.2n} {vdd} {48.5*tp+0.2n+100p} 0 {49.5*tp+0.2n} 0
-+ {49.5*tp+0.2n+100p} {vdd})
+va0 a0_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {10.5*tp+0.3n-100p/2} 0 {10.5*tp+0.3n+100p/2} {vdd}
++ {11.5*tp+0.3n-100p/2} {vdd} {11.5*tp+0.3n+100p/2} 0 {12.5*tp+0.3n-100p/2} 0 {12.5*tp+0.3n+100p/2}
++ {vdd} {13.5*tp+0.3n-100p/2} {vdd} {13.5*tp+0.3n+100p/2} 0 {14.5*tp+0.3n-100p/2} 0
++ {14.5*tp+0.3n+100p/2} {vdd} {15.5*tp+0.3n-100p/2} {vdd} {15.5*tp+0.3n+100p/2} 0
++ {16.5*tp+0.3n-100p/2} 0 {16.5*tp+0.3n+100p/2} {vdd} {17.5*tp+0.3n-100p/2} {vdd}
++ {17.5*tp+0.3n+100p/2} 0 {18.5*tp+0.3n-100p/2} 0 {18.5*tp+0.3n+100p/2} {vdd} {19.5*tp+0.3n-100p/2}
++ {vdd} {19.5*tp+0.3n+100p/2} 0 {20.5*tp+0.3n-100p/2} 0 {20.5*tp+0.3n+100p/2} {vdd}
++ {34.5*tp+0.3n-100p/2} {vdd} {34.5*tp+0.3n+100p/2} 0 {35.5*tp+0.3n-100p/2} 0 {35.5*tp+0.3n+100p/2}
++ {vdd} {36.5*tp+0.3n-100p/2} {vdd} {36.5*tp+0.3n+100p/2} 0 {37.5*tp+0.3n-100p/2} 0
++ {37.5*tp+0.3n+100p/2} {vdd} {38.5*tp+0.3n-100p/2} {vdd} {38.5*tp+0.3n+100p/2} 0
++ {39.5*tp+0.3n-100p/2} 0 {39.5*tp+0.3n+100p/2} {vdd} {40.5*tp+0.3n-100p/2} {vdd}
++ {40.5*tp+0.3n+100p/2} 0 {41.5*tp+0.3n-100p/2} 0 {41.5*tp+0.3n+100p/2} {vdd} {42.5*tp+0.3n-100p/2}
++ {vdd} {42.5*tp+0.3n+100p/2} 0 {43.5*tp+0.3n-100p/2} 0 {43.5*tp+0.3n+100p/2} {vdd}
++ {44.5*tp+0.3n-100p/2} {vdd} {44.5*tp+0.3n+100p/2} 0 {45.5*tp+0.3n-100p/2} 0 {45.5*tp+0.3n+100p/2}
++ {vdd} {46.5*tp+0.3n-100p/2} {vdd} {46.5*tp+0.3n+100p/2} 0 {47.5*tp+0.3n-100p/2} 0
++ {47.5*tp+0.3n+100p/2} {vdd} {48.5*tp+0.3n-100p/2} {vdd} {48.5*tp+0.3n+100p/2} 0
++ {49.5*tp+0.3n-100p/2} 0 {49.5*tp+0.3n+100p/2} {vdd})
 xba0 a0 a0_src vbench 0 sg13g2_buf_4
-va1 a1_src 0 pwl(0 0 {7.5*tp+0.2n} 0 {7.5*tp+0.2n+100p} {vdd} {9.5*tp+0.2n} {vdd} {9.5*tp+0.2n+100p}
-+ 0 {11.5*tp+0.2n} 0 {11.5*tp+0.2n+100p} {vdd} {13.5*tp+0.2n} {vdd} {13.5*tp+0.2n+100p} 0
-+ {15.5*tp+0.2n} 0 {15.5*tp+0.2n+100p} {vdd} {17.5*tp+0.2n} {vdd} {17.5*tp+0.2n+100p} 0
-+ {19.5*tp+0.2n} 0 {19.5*tp+0.2n+100p} {vdd} {34.5*tp+0.2n} {vdd} {34.5*tp+0.2n+100p} 0
-+ {36.5*tp+0.2n} 0 {36.5*tp+0.2n+100p} {vdd} {38.5*tp+0.2n} {vdd} {38.5*tp+0.2n+100p} 0
-+ {40.5*tp+0.2n} 0 {40.5*tp+0.2n+100p} {vdd} {42.5*tp+0.2n} {vdd} {42.5*tp+0.2n+100p} 0
-+ {44.5*tp+0.2n} 0 {44.5*tp+0.2n+100p} {vdd} {46.5*tp+0.2n} {vdd} {46.5*tp+0.2n+100p} 0
-+ {48.5*tp+0.2n} 0 {48.5*tp+0.2n+100p} {vdd})
+va1 a1_src 0 pwl(0 0 {7.5*tp+0.3n-100p/2} 0 {7.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2} {vdd}
++ {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd} {13.5*tp+0.3n-100p/2}
++ {vdd} {13.5*tp+0.3n+100p/2} 0 {15.5*tp+0.3n-100p/2} 0 {15.5*tp+0.3n+100p/2} {vdd}
++ {17.5*tp+0.3n-100p/2} {vdd} {17.5*tp+0.3n+100p/2} 0 {19.5*tp+0.3n-100p/2} 0 {19.5*tp+0.3n+100p/2}
++ {vdd} {34.5*tp+0.3n-100p/2} {vdd} {34.5*tp+0.3n+100p/2} 0 {36.5*tp+0.3n-100p/2} 0
++ {36.5*tp+0.3n+100p/2} {vdd} {38.5*tp+0.3n-100p/2} {vdd} {38.5*tp+0.3n+100p/2} 0
++ {40.5*tp+0.3n-100p/2} 0 {40.5*tp+0.3n+100p/2} {vdd} {42.5*tp+0.3n-100p/2} {vdd}
++ {42.5*tp+0.3n+100p/2} 0 {44.5*tp+0.3n-100p/2} 0 {44.5*tp+0.3n+100p/2} {vdd} {46.5*tp+0.3n-100p/2}
++ {vdd} {46.5*tp+0.3n+100p/2} 0 {48.5*tp+0.3n-100p/2} 0 {48.5*tp+0.3n+100p/2} {vdd})
 xba1 a1 a1_src vbench 0 sg13g2_buf_4
-va2 a2_src 0 pwl(0 0 {9.5*tp+0.2n} 0 {9.5*tp+0.2n+100p} {vdd} {13.5*tp+0.2n} {vdd}
-+ {13.5*tp+0.2n+100p} 0 {17.5*tp+0.2n} 0 {17.5*tp+0.2n+100p} {vdd} {21.5*tp+0.2n} {vdd}
-+ {21.5*tp+0.2n+100p} 0 {38.5*tp+0.2n} 0 {38.5*tp+0.2n+100p} {vdd} {42.5*tp+0.2n} {vdd}
-+ {42.5*tp+0.2n+100p} 0 {46.5*tp+0.2n} 0 {46.5*tp+0.2n+100p} {vdd})
+va2 a2_src 0 pwl(0 0 {9.5*tp+0.3n-100p/2} 0 {9.5*tp+0.3n+100p/2} {vdd} {13.5*tp+0.3n-100p/2} {vdd}
++ {13.5*tp+0.3n+100p/2} 0 {17.5*tp+0.3n-100p/2} 0 {17.5*tp+0.3n+100p/2} {vdd} {21.5*tp+0.3n-100p/2}
++ {vdd} {21.5*tp+0.3n+100p/2} 0 {38.5*tp+0.3n-100p/2} 0 {38.5*tp+0.3n+100p/2} {vdd}
++ {42.5*tp+0.3n-100p/2} {vdd} {42.5*tp+0.3n+100p/2} 0 {46.5*tp+0.3n-100p/2} 0 {46.5*tp+0.3n+100p/2}
++ {vdd})
 xba2 a2 a2_src vbench 0 sg13g2_buf_4
-va3 a3_src 0 pwl(0 0 {13.5*tp+0.2n} 0 {13.5*tp+0.2n+100p} {vdd} {21.5*tp+0.2n} {vdd}
-+ {21.5*tp+0.2n+100p} 0 {42.5*tp+0.2n} 0 {42.5*tp+0.2n+100p} {vdd} {50.5*tp+0.2n} {vdd}
-+ {50.5*tp+0.2n+100p} 0)
+va3 a3_src 0 pwl(0 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2} {vdd} {21.5*tp+0.3n-100p/2} {vdd}
++ {21.5*tp+0.3n+100p/2} 0 {42.5*tp+0.3n-100p/2} 0 {42.5*tp+0.3n+100p/2} {vdd} {50.5*tp+0.3n-100p/2}
++ {vdd} {50.5*tp+0.3n+100p/2} 0)
 xba3 a3 a3_src vbench 0 sg13g2_buf_4
 vd0 d0_src 0 pwl(0 0)
 xbd0 d0 d0_src vbench 0 sg13g2_buf_4
 vd1 d1_src 0 pwl(0 0)
 xbd1 d1 d1_src vbench 0 sg13g2_buf_4
-vd2 d2_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd2 d2_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd2 d2 d2_src vbench 0 sg13g2_buf_4
-vd3 d3_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd3 d3_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd3 d3 d3_src vbench 0 sg13g2_buf_4
-vd4 d4_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd4 d4_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd4 d4 d4_src vbench 0 sg13g2_buf_4
-vd5 d5_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd5 d5_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd5 d5 d5_src vbench 0 sg13g2_buf_4
 vd6 d6_src 0 pwl(0 0)
 xbd6 d6 d6_src vbench 0 sg13g2_buf_4
@@ -128,13 +133,13 @@ vd8 d8_src 0 pwl(0 0)
 xbd8 d8 d8_src vbench 0 sg13g2_buf_4
 vd9 d9_src 0 pwl(0 0)
 xbd9 d9 d9_src vbench 0 sg13g2_buf_4
-vd10 d10_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd10 d10_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd10 d10 d10_src vbench 0 sg13g2_buf_4
-vd11 d11_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd11 d11_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd11 d11 d11_src vbench 0 sg13g2_buf_4
-vd12 d12_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd12 d12_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd12 d12 d12_src vbench 0 sg13g2_buf_4
-vd13 d13_src 0 pwl(0 0 {21.5*tp+0.2n} 0 {21.5*tp+0.2n+100p} {vdd})
+vd13 d13_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
 xbd13 d13 d13_src vbench 0 sg13g2_buf_4
 vd14 d14_src 0 pwl(0 0)
 xbd14 d14 d14_src vbench 0 sg13g2_buf_4
@@ -452,11 +457,12 @@ save v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl1
 save v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9)
 save v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1)
 save v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9)
-save v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) i(vdd) i(vseq)
+save v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(xdut.iso) i(vdd)
+save i(vseq)
 tran 20p $&tstop 0 200p
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.pre_n) v(xdut.vddp) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) i(vdd) i(vseq)
+wrdata macro.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.pre_n) v(xdut.vddp) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(xdut.iso) i(vdd) i(vseq)
 echo "$&supply" > supply.txt
 rusage all
 .endc

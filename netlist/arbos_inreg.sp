@@ -1,20 +1,28 @@
 * arbos_inreg: positive-edge input flop
 .subckt arbos_inreg D Q CK CKB VDDP VSS
 
-* master, open while CK is low
-xmtn D CKB M1 VSS sg13_lv_nmos w=0.30u l=0.13u
-xmtp D CK M1 VDDP sg13_lv_pmos w=0.30u l=0.13u
+* master, a clocked inverter open while CK is low
+* the pin drives gates only: on a drain in the VDDP well it would forward-bias
+* the junction and power the periphery from the host while the header is off
+* stacked devices at twice the width, for the drive of a 0.3 um pass gate
+xmdp MDP D VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u
+xmcp M1 CK MDP VDDP sg13_lv_pmos w=0.60u l=0.13u
+xmcn M1 CKB MDN VSS sg13_lv_nmos w=0.40u l=0.13u
+xmdn MDN D VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 xmin M2 M1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 xmip M2 M1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* keeper: weak and long, so the pass gate overrides it at ss
+* keeper: weak and long, so the clocked inverter overrides it at ss
 xmfp1 MFP M2 VDDP VDDP sg13_lv_pmos w=0.15u l=0.20u
 xmfp2 M1 CKB MFP VDDP sg13_lv_pmos w=0.15u l=0.20u
 xmfn2 M1 CK MFN VSS sg13_lv_nmos w=0.15u l=0.20u
 xmfn1 MFN M2 VSS VSS sg13_lv_nmos w=0.15u l=0.20u
 
-* slave, open while CK is high
-xstn M2 CK S1 VSS sg13_lv_nmos w=0.30u l=0.13u
-xstp M2 CKB S1 VDDP sg13_lv_pmos w=0.30u l=0.13u
+* slave, a clocked inverter open while CK is high
+* inverting like the master, so Q keeps the polarity of D
+xssp SSP M2 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u
+xscp S1 CKB SSP VDDP sg13_lv_pmos w=0.60u l=0.13u
+xscn S1 CK SSN VSS sg13_lv_nmos w=0.40u l=0.13u
+xssn SSN M2 VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 * output: drives a predecoder or write-driver gate plus wire
 xsip Q S1 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u
 xsin Q S1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u

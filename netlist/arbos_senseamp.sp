@@ -1,5 +1,5 @@
 * arbos_senseamp: StrongARM sense amplifier and output latch of one column
-.subckt arbos_senseamp BL BLB SAE PRE_HOLD Q VDDP VSS
+.subckt arbos_senseamp BL BLB SAE ISO Q VDDP VSS
 * tail: sized so the latch resolves a 100 mV split well inside 0.2 ns at ss
 xmt tail SAE VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 * input pair: 0.6 um2 each for 5 mV of threshold sigma, 7 mV across the pair
@@ -26,5 +26,8 @@ xmkqp Q QB VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u
 xmkbn QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmkbp QB Q VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u
 * clear: twice the keeper PMOS it has to overcome
-xmclr Q PRE_HOLD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* ISO clears it, not PRE_HOLD, which rises an edge earlier on sleep entry and
+* would drop the last read before ISO gates Q; ISO is on VDD, so it also holds
+* the latch at 0 while VDDP returns
+xmclr Q ISO VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends arbos_senseamp

@@ -41,52 +41,52 @@ xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 
 * column periphery
 xpc0 BL0 BLB0 PRE_N VDDP arbos_precharge
 xwd0 BL0 BLB0 DQ0 WEN VDDP VSS arbos_writedrv
-xsa0 BL0 BLB0 SAE PRE_HOLD QP0 VDDP VSS arbos_senseamp
+xsa0 BL0 BLB0 SAE ISO QP0 VDDP VSS arbos_senseamp
 xpc1 BL1 BLB1 PRE_N VDDP arbos_precharge
 xwd1 BL1 BLB1 DQ1 WEN VDDP VSS arbos_writedrv
-xsa1 BL1 BLB1 SAE PRE_HOLD QP1 VDDP VSS arbos_senseamp
+xsa1 BL1 BLB1 SAE ISO QP1 VDDP VSS arbos_senseamp
 xpc2 BL2 BLB2 PRE_N VDDP arbos_precharge
 xwd2 BL2 BLB2 DQ2 WEN VDDP VSS arbos_writedrv
-xsa2 BL2 BLB2 SAE PRE_HOLD QP2 VDDP VSS arbos_senseamp
+xsa2 BL2 BLB2 SAE ISO QP2 VDDP VSS arbos_senseamp
 xpc3 BL3 BLB3 PRE_N VDDP arbos_precharge
 xwd3 BL3 BLB3 DQ3 WEN VDDP VSS arbos_writedrv
-xsa3 BL3 BLB3 SAE PRE_HOLD QP3 VDDP VSS arbos_senseamp
+xsa3 BL3 BLB3 SAE ISO QP3 VDDP VSS arbos_senseamp
 xpc4 BL4 BLB4 PRE_N VDDP arbos_precharge
 xwd4 BL4 BLB4 DQ4 WEN VDDP VSS arbos_writedrv
-xsa4 BL4 BLB4 SAE PRE_HOLD QP4 VDDP VSS arbos_senseamp
+xsa4 BL4 BLB4 SAE ISO QP4 VDDP VSS arbos_senseamp
 xpc5 BL5 BLB5 PRE_N VDDP arbos_precharge
 xwd5 BL5 BLB5 DQ5 WEN VDDP VSS arbos_writedrv
-xsa5 BL5 BLB5 SAE PRE_HOLD QP5 VDDP VSS arbos_senseamp
+xsa5 BL5 BLB5 SAE ISO QP5 VDDP VSS arbos_senseamp
 xpc6 BL6 BLB6 PRE_N VDDP arbos_precharge
 xwd6 BL6 BLB6 DQ6 WEN VDDP VSS arbos_writedrv
-xsa6 BL6 BLB6 SAE PRE_HOLD QP6 VDDP VSS arbos_senseamp
+xsa6 BL6 BLB6 SAE ISO QP6 VDDP VSS arbos_senseamp
 xpc7 BL7 BLB7 PRE_N VDDP arbos_precharge
 xwd7 BL7 BLB7 DQ7 WEN VDDP VSS arbos_writedrv
-xsa7 BL7 BLB7 SAE PRE_HOLD QP7 VDDP VSS arbos_senseamp
+xsa7 BL7 BLB7 SAE ISO QP7 VDDP VSS arbos_senseamp
 xpc8 BL8 BLB8 PRE_N VDDP arbos_precharge
 xwd8 BL8 BLB8 DQ8 WEN VDDP VSS arbos_writedrv
-xsa8 BL8 BLB8 SAE PRE_HOLD QP8 VDDP VSS arbos_senseamp
+xsa8 BL8 BLB8 SAE ISO QP8 VDDP VSS arbos_senseamp
 xpc9 BL9 BLB9 PRE_N VDDP arbos_precharge
 xwd9 BL9 BLB9 DQ9 WEN VDDP VSS arbos_writedrv
-xsa9 BL9 BLB9 SAE PRE_HOLD QP9 VDDP VSS arbos_senseamp
+xsa9 BL9 BLB9 SAE ISO QP9 VDDP VSS arbos_senseamp
 xpc10 BL10 BLB10 PRE_N VDDP arbos_precharge
 xwd10 BL10 BLB10 DQ10 WEN VDDP VSS arbos_writedrv
-xsa10 BL10 BLB10 SAE PRE_HOLD QP10 VDDP VSS arbos_senseamp
+xsa10 BL10 BLB10 SAE ISO QP10 VDDP VSS arbos_senseamp
 xpc11 BL11 BLB11 PRE_N VDDP arbos_precharge
 xwd11 BL11 BLB11 DQ11 WEN VDDP VSS arbos_writedrv
-xsa11 BL11 BLB11 SAE PRE_HOLD QP11 VDDP VSS arbos_senseamp
+xsa11 BL11 BLB11 SAE ISO QP11 VDDP VSS arbos_senseamp
 xpc12 BL12 BLB12 PRE_N VDDP arbos_precharge
 xwd12 BL12 BLB12 DQ12 WEN VDDP VSS arbos_writedrv
-xsa12 BL12 BLB12 SAE PRE_HOLD QP12 VDDP VSS arbos_senseamp
+xsa12 BL12 BLB12 SAE ISO QP12 VDDP VSS arbos_senseamp
 xpc13 BL13 BLB13 PRE_N VDDP arbos_precharge
 xwd13 BL13 BLB13 DQ13 WEN VDDP VSS arbos_writedrv
-xsa13 BL13 BLB13 SAE PRE_HOLD QP13 VDDP VSS arbos_senseamp
+xsa13 BL13 BLB13 SAE ISO QP13 VDDP VSS arbos_senseamp
 xpc14 BL14 BLB14 PRE_N VDDP arbos_precharge
 xwd14 BL14 BLB14 DQ14 WEN VDDP VSS arbos_writedrv
-xsa14 BL14 BLB14 SAE PRE_HOLD QP14 VDDP VSS arbos_senseamp
+xsa14 BL14 BLB14 SAE ISO QP14 VDDP VSS arbos_senseamp
 xpc15 BL15 BLB15 PRE_N VDDP arbos_precharge
 xwd15 BL15 BLB15 DQ15 WEN VDDP VSS arbos_writedrv
-xsa15 BL15 BLB15 SAE PRE_HOLD QP15 VDDP VSS arbos_senseamp
+xsa15 BL15 BLB15 SAE ISO QP15 VDDP VSS arbos_senseamp
 
 * isolation into the VDD domain
 xiso WAP ISO QP0 QP1 QP2 QP3 QP4 QP5 QP6 QP7 QP8 QP9 QP10 QP11 QP12 QP13 QP14 QP15 WA WA_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS arbos_iso

@@ -12,6 +12,7 @@ _spec.loader.exec_module(macro)
 
 BITS = macro.BITS
 KEEPER = macro.KEEPER
+PINS = macro.PINS
 WORDS = macro.WORDS
 MASK = (1 << BITS) - 1
 
@@ -30,6 +31,9 @@ START_GAP = 150e-12
 SAE_DELAY = 1.2e-9
 Q_DELAY = 2.0e-9
 READY_DELAY = 0.5e-9
+ISO_DELAY = 0.4e-9
+ISO_TO_Q = 0.1e-9
+EARLY_CLEAR = 0.2e-9
 
 # ideal timing after the falling edge
 WRITE_WL_FALL = 0.2e-9
@@ -41,15 +45,20 @@ VDDP_EDGE4 = 0.97
 I_VDD = -10e-6
 I_VSEQ = -1e-6
 I_KEEPER = 0.25e-6
+I_PIN = -10e-9
 
 
 def saved_names(bench):
     names = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
-    if bench != "sleep":
+    if bench not in ("sleep", "sleep_high"):
         names += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
         names += [f"v(xdut.wl{r})" for r in range(WORDS)]
         names += [f"v(xdut.bl{c})" for c in range(BITS)]
         names += [f"v(xdut.blb{c})" for c in range(BITS)]
+    if bench == "wake":
+        names += ["v(xdut.iso)"]
+    if bench == "sleep_high":
+        names += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
     names += ["i(vdd)", "i(vseq)"]
     if bench == "active":
         names += [KEEPER.format(column=c) for c in range(BITS)]
@@ -106,6 +115,8 @@ class IdealMacro:
         self.ready_late = {}
         self.ready_never = set()
         self.vddp_edge4 = {}
+        self.q_clear_early = set()
+        self.q_after_wake = set()
 
     def edge(self, k):
         return (k + 0.5) * self.period
@@ -128,6 +139,7 @@ class IdealMacro:
         sae = Wave(0.0)
         pre_n = Wave(0.0)
         vddp = Wave(0.0 if self.vddp_start == "off" else vdd)
+        iso = Wave(vdd)
         wl = [Wave(0.0) for _ in range(WORDS)]
         bl = [Wave(vdd) for _ in range(BITS)]
         blb = [Wave(vdd) for _ in range(BITS)]
@@ -135,7 +147,8 @@ class IdealMacro:
         is_ready = False
         powered = self.vddp_start == "on"
         awake = asleep = 0
-        release = releases = 0
+        release = releases = entries = 0
+        isolated = True
         word = 0
         for k, cycle in enumerate(self.cycles):
             e = self.edge(k)
@@ -153,6 +166,20 @@ class IdealMacro:
                 if is_ready:
                     ready.edge(e + READY_DELAY, 0.0)
                     is_ready = False
+                if asleep == 2 and not isolated and entries in self.q_clear_early:
+                    # the old clear by PRE_HOLD, an edge before ISO
+                    for bit in range(BITS):
+                        if word >> bit & 1:
+                            q[bit].edge(e + EARLY_CLEAR, 0.0)
+                    word = 0
+                if asleep == 3 and not isolated:
+                    iso.edge(e + ISO_DELAY, vdd)
+                    for bit in range(BITS):
+                        if word >> bit & 1:
+                            q[bit].edge(e + ISO_DELAY + ISO_TO_Q, 0.0)
+                    word = 0
+                    isolated = True
+                    entries += 1
                 if asleep == 4 and powered:
                     vddp.segment(e, e + 5e-9, 0.0)
                     powered = False
@@ -166,10 +193,17 @@ class IdealMacro:
                     powered = True
                     release = releases
                     releases += 1
+                if awake == 4 and isolated:
+                    iso.edge(e + ISO_DELAY, 0.0)
+                    isolated = False
                 if awake == 5 and not is_ready:
                     if release not in self.ready_never:
                         ready.edge(e + READY_DELAY + self.ready_late.get(release, 0.0), vdd)
                     is_ready = True
+                    for bit in range(BITS):
+                        if (release, bit) in self.q_after_wake:
+                            q[bit].edge(e + READY_DELAY + 1e-9, vdd)
+                            word |= 1 << bit
 
             if not accepted:
                 continue
@@ -217,7 +251,9 @@ class IdealMacro:
         waves.update({f"v(xdut.wl{r})": wl[r] for r in range(WORDS)})
         waves.update({f"v(xdut.bl{c})": bl[c] for c in range(BITS)})
         waves.update({f"v(xdut.blb{c})": blb[c] for c in range(BITS)})
+        waves["v(xdut.iso)"] = iso
         waves.update({"i(vdd)": Wave(I_VDD), "i(vseq)": Wave(I_VSEQ)})
+        waves.update({f"i(vpin_{net})": Wave(I_PIN) for net in PINS})
         waves.update({KEEPER.format(column=c): Wave(I_KEEPER) for c in range(BITS)})
         return waves
 

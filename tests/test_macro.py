@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from macro_ideal import (BITS, FAST, MASK, PERIOD, PERIOD_NS, ROOT, VDD, IdealMacro, Wave, macro,
+from macro_ideal import (BITS, FAST, MASK, PERIOD, PERIOD_NS, PINS, ROOT, VDD, IdealMacro, Wave, macro,
                          saved_names)
 
 NS = 1e-9
@@ -19,9 +19,10 @@ COMMON = ["bit_errors", "bits_compared", "min_split_mv", "min_overlap_ps", "sae_
 NAMES = {
     "checkerboard": COMMON,
     "access": COMMON + ["t_access_ns"],
-    "wake": COMMON + ["t_ready_ns", "vddp_edge4_pct"],
+    "wake": COMMON + ["t_ready_ns", "vddp_edge4_pct", "q_entry_changes", "q_before_first_read"],
     "active": COMMON + ["i_active_ua", "i_vdd_ua", "i_vddseq_ua", "i_keeper_ua"],
     "sleep": ["i_sleep_ua", "i_sleep_seq_ua"],
+    "sleep_high": ["i_sleep_ua", "i_sleep_seq_ua", "i_pins_ua", "i_vdd_pins_ua", "vddp_v"],
 }
 
 # release to READY of the ideal wake-up: five edges, less the input delay, plus READY's own
@@ -102,6 +103,8 @@ def test_clean_wake(figures):
     assert result["bits_compared"] == 528
     assert result["t_ready_ns"] == pytest.approx(T_READY_NS, abs=0.01)
     assert result["vddp_edge4_pct"] == pytest.approx(97.0, abs=0.01)
+    assert result["q_entry_changes"] == 0
+    assert result["q_before_first_read"] == 0
 
 
 # bit errors
@@ -386,6 +389,85 @@ def test_vddp_at_edge_4_takes_the_lower_wake_up(figures, first, second, expected
     assert figures(ideal)["vddp_edge4_pct"] == pytest.approx(expected, abs=0.01)
 
 
+# Q on sleep entry and after wake-up
+
+def entry_words(ideal):
+    # Q at each entry: the last read before it
+    words, word = [], 0
+    for k, cycle in enumerate(ideal.cycles):
+        if k > 0 and cycle.sleep and not ideal.cycles[k - 1].sleep:
+            words.append(cycle.expect if cycle.expect is not None else word)
+        if cycle.expect is not None:
+            word = cycle.expect
+    return words
+
+
+@pytest.mark.parametrize("early", [{0}, {1}, {0, 1}])
+def test_q_cleared_before_iso_counts_every_falling_bit(figures, early):
+    ideal = IdealMacro("wake")
+    ideal.q_clear_early = early
+    words = entry_words(ideal)
+    assert len(words) == 2 and words[0] != words[1]
+    expected = sum(bin(words[entry]).count("1") for entry in early)
+    assert expected > 0
+    assert figures(ideal)["q_entry_changes"] == expected
+
+
+def test_q_glitch_before_iso_counts(figures):
+    ideal = IdealMacro("wake")
+    waves = ideal.build()
+    entry = next(k for k in range(1, len(ideal.cycles))
+                 if ideal.cycles[k].sleep and not ideal.cycles[k - 1].sleep)
+    assert ideal.cycles[entry - 1].expect >> 2 & 1
+    start = ideal.edge(entry + 1) + 1 * NS
+    waves["v(q2)"].pulse(start, start + 1 * NS, 0.0, back=VDD)
+    assert figures(ideal, waves)["q_entry_changes"] == 2
+
+
+def test_q_edges_after_iso_do_not_count(figures):
+    # the clear through ISO itself falls after ISO has risen
+    ideal = IdealMacro("wake")
+    assert figures(ideal)["q_entry_changes"] == 0
+
+
+def test_iso_that_never_rises_is_infinite(figures):
+    ideal = IdealMacro("wake")
+    waves = ideal.build()
+    waves["v(xdut.iso)"] = Wave(0.0)
+    assert figures(ideal, waves)["q_entry_changes"] == math.inf
+
+
+@pytest.mark.parametrize("stuck, expected", [({(0, 3)}, 1), ({(1, 3)}, 1), ({(0, 3), (1, 3), (1, 9)}, 3),
+                                             ({(1, 15), (0, 0)}, 2)])
+def test_q_before_the_first_read_counts_bits(figures, stuck, expected):
+    ideal = IdealMacro("wake")
+    ideal.q_after_wake = stuck
+    assert figures(ideal)["q_before_first_read"] == expected
+
+
+def test_q_pulse_inside_the_window_counts(figures):
+    ideal = IdealMacro("wake")
+    waves = ideal.build()
+    release = ideal.edge(0) + 0.25 * NS
+    ready = release + 100 * NS
+    waves["v(q11)"].pulse(ready + 5 * NS, ready + 6 * NS, VDD)
+    assert figures(ideal, waves)["q_before_first_read"] == 1
+
+
+def test_q_before_ready_does_not_count(figures):
+    ideal = IdealMacro("wake")
+    waves = ideal.build()
+    release = ideal.edge(0) + 0.25 * NS
+    waves["v(q11)"].pulse(release + 30 * NS, release + 31 * NS, VDD)
+    assert figures(ideal, waves)["q_before_first_read"] == 0
+
+
+def test_no_ready_means_no_check(figures):
+    ideal = IdealMacro("wake")
+    ideal.ready_never = {1}
+    assert figures(ideal)["q_before_first_read"] == math.inf
+
+
 # supply current
 
 def test_sleep_current(figures):
@@ -411,6 +493,30 @@ def test_sleep_current_averages_the_last_five_cycles(figures):
     waves["i(vdd)"].pulse(stop - 3 * PERIOD, stop - 3 * PERIOD + 10 * NS, -110e-6, back=-10e-6)
     result = figures(ideal, waves)
     assert result["i_sleep_ua"] == pytest.approx(10 + 100 * 10 * NS / (5 * PERIOD), rel=1e-3)
+
+
+def test_sleep_with_pins_high(figures):
+    ideal = IdealMacro("sleep_high")
+    waves = ideal.build()
+    waves["i(vdd)"] = Wave(-0.5e-6)
+    waves["v(xdut.vddp)"] = Wave(0.03)
+    # one pin takes current back, which lowers the total
+    waves["i(vpin_d7)"] = Wave(40e-9)
+    result = figures(ideal, waves)
+    assert set(result) == set(NAMES["sleep_high"])
+    pins = (len(PINS) - 1) * 0.01 - 0.04
+    assert result["i_pins_ua"] == pytest.approx(pins, rel=1e-3)
+    assert result["i_vdd_pins_ua"] == pytest.approx(0.5 + pins, rel=1e-3)
+    assert result["i_sleep_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert result["vddp_v"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_vddp_is_taken_at_the_end(figures):
+    ideal = IdealMacro("sleep_high")
+    waves = ideal.build()
+    waves["v(xdut.vddp)"] = Wave(0.0)
+    waves["v(xdut.vddp)"].segment(10 * NS, 150 * NS, 1.1)
+    assert figures(ideal, waves)["vddp_v"] == pytest.approx(1.1, abs=1e-6)
 
 
 def test_active_current_window(figures):
@@ -500,7 +606,8 @@ def test_truncated_run(environment, fails, bench, cycles):
     ("access", "v(clk)"), ("access", "v(ready)"), ("access", "v(q15)"), ("access", "v(xdut.sae)"),
     ("access", "v(xdut.pre_n)"), ("access", "v(xdut.wl15)"), ("access", "v(xdut.blb15)"),
     ("access", "i(vdd)"), ("wake", "v(sleep)"), ("wake", "v(xdut.vddp)"), ("active", "i(vseq)"),
-    ("sleep", "i(vdd)"), ("sleep", "v(q0)"),
+    ("sleep", "i(vdd)"), ("sleep", "v(q0)"), ("wake", "v(xdut.iso)"), ("sleep_high", "i(vpin_d15)"),
+    ("sleep_high", "i(vpin_clk)"), ("sleep_high", "v(xdut.vddp)"),
 ])
 def test_missing_vector(environment, fails, bench, name):
     ideal = IdealMacro(bench)

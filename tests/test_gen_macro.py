@@ -1,0 +1,76 @@
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+_spec = importlib.util.spec_from_file_location("gen_macro", ROOT / "bench" / "gen_macro.py")
+gen = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(gen)
+
+PERIOD = 20e-9
+VDD = 1.2
+
+
+def points(text):
+    # pwl(...) with {expressions} of tp, vdd and engineering suffixes, evaluated
+    body = re.search(r"pwl\((.*)\)", text.replace("\n+", " "), re.S).group(1)
+    values = []
+    for field in body.split():
+        field = field.strip("{}")
+        field = re.sub(r"(\d)n", r"\1e-9", field)
+        field = re.sub(r"(\d)p", r"\1e-12", field)
+        values.append(eval(field, {"tp": PERIOD, "vdd": VDD}))
+    return list(zip(values[0::2], values[1::2]))
+
+
+def crossing(pairs, level):
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError("no crossing")
+
+
+def test_inputs_cross_half_supply_one_hold_time_after_the_edge():
+    hold = float(gen.INPUT_SETTLE.rstrip("n")) * 1e-9
+    for k in (1, 5, 12):
+        pairs = points(gen.pwl([0] * k + [1]))
+        assert crossing(pairs, VDD / 2) == pytest.approx((k - 0.5) * PERIOD + hold, abs=1e-15)
+
+
+def test_clock_crosses_half_supply_at_the_edge():
+    cycles = [gen.SEQUENCES["access"]().cycles[0]] * 3
+    pairs = points(gen.clock_pwl(cycles))
+    assert crossing(pairs, VDD / 2) == pytest.approx(0.5 * PERIOD, abs=1e-15)
+    assert pairs[-1][1] == 0
+
+
+def test_clock_stopped_high_rises_once_and_stays():
+    cycles = gen.SEQUENCES["sleep_high"]().cycles
+    pairs = points(gen.clock_pwl(cycles, rest=1))
+    assert pairs[-1] == (pytest.approx(1.5 * PERIOD + 50e-12), VDD)
+    rises = sum(1 for (_, a), (_, b) in zip(pairs, pairs[1:]) if a == 0 and b == VDD)
+    assert rises == 2
+
+
+def test_sleep_high_senses_every_pin_and_holds_it_high():
+    deck = gen.deck("sleep_high")
+    for net in gen.PINS:
+        assert f"vpin_{net} {net} {net}_drv 0" in deck
+        assert f"i(vpin_{net})" in deck
+    for net in ["en", "we", "a0", "a3", "d0", "d15"]:
+        assert re.search(rf"^v{net} {net}_src 0 pwl\(0 {{vdd}}\)$", deck, re.M), net
+    assert "xdut vdd 0 vddseq clk en we a0" in deck
+
+
+def test_other_decks_have_no_sense_sources():
+    for name in ["checkerboard", "access", "wake", "active", "sleep"]:
+        assert "vpin_" not in gen.deck(name)
+
+
+def test_wake_deck_saves_iso():
+    assert "v(xdut.iso)" in gen.deck("wake")
