@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/arbos.toml
 
-.PHONY: all netlists sequencer benches generate checkerboard test clean
+.PHONY: all netlists sequencer benches layout generate checkerboard test clean
 
-all: netlists sequencer benches
+all: netlists sequencer benches layout
 
 # generated netlists and decks are committed beside their generators; the
 # build types them out again so that signoff can compare the two
@@ -12,6 +12,11 @@ netlists:
 
 benches:
 	$(PYTHON) bench/gen_macro.py build/gen/bench
+
+# the drawn core, and the array netlist that its LVS holds it to
+layout:
+	$(PYTHON) layout/arbos_layout.py build/gds
+	$(PYTHON) netlist/gen_array.py --drawn build/gen/arbos_array_drawn.sp
 
 # rewrite the committed copies after changing a generator
 generate:
@@ -33,6 +38,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	bash tb/seq_sim.sh
 	cat signoff/pending
+	signoff run signoff/arbos_array.toml
 	signoff run $(CONFIG)
 
 clean:

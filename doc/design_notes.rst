@@ -150,3 +150,129 @@ resolved from their unpowered state. From that point no step converged. The limi
 200 ps, which crosses the ramp in steps short enough for each stage's
 resolution to be followed.
 
+Input pins powering the collapsed periphery
+-------------------------------------------
+
+With every input pin held high in sleep (``signoff sim signoff/arbos.toml
+sleep_high --corner ff``, schematic), the flop of commit c432e8f let VDDP
+rise from 0 V to 1.136 V within the 224 ns run, and the pins supplied
+1.535 uA, still falling as VDDP charged (1.25 uA at the end). Each of A, D
+and WE reached the drain of the master pass gate's PMOS, whose body is
+VDDP, so its junction to the well was forward-biased while VDDP was
+collapsed, and its channel was on while CK sat near 0 V. The master is now a
+clocked inverter with the pin on the gates of its outer devices, and the
+slave a clocked inverter too, which keeps Q at the polarity of D with the
+same number of stages. The same run then gives VDDP 0.032 V and 6.5 nA
+from all 25 pins together. CLK and EN reached gates only already.
+
+The sum of VDD and pin currents was 2.08 uA with the old flop, under the
+3 uA of the sleep current limit, because the periphery that the pins power
+leaks little at 1.1 V. The current row therefore does not catch this fault,
+and the VDDP level is held by its own row (0.2 V at ff, against 1.136 V
+with the old flop).
+
+Hold time of the clocked-inverter flop
+--------------------------------------
+
+The master stays open to a falling data bit until CK rises, two buffer
+stages after CLK, and to a rising bit until CKB falls, one stage after CLK.
+The hold is therefore set by a falling data bit, 0.243 ns at ss, -20 C,
+0.95 V for D and WE (``signoff sim signoff/arbos.toml inreg_timing
+--corner ss,ff --at vdd=0.95,1.32 --at temp=-20,85 -j 2``, schematic), and
+about half that at 1.32 V. EN passes through its AND with READY first, so
+its hold is 0.081 ns and its setup 0.257 ns, while A, D and WE need under
+0.06 ns of setup. The stated setup and hold are both 0.3 ns, and the
+whole-macro benches now change their inputs exactly 0.3 ns after the edge
+(0.25 ns before, counted to the middle of the source's ramp).
+
+The same search on the pass-gate flop of commit c432e8f (``signoff sim
+signoff/arbos.toml inreg_timing --corner ss --at vdd=0.95 --at temp=-20``,
+schematic) gives a hold of 0.266 ns, a setup of 0.168 ns (EN) and a clock
+to Q of 0.679 ns, against 0.243, 0.257 and 0.791 ns for the clocked
+inverters. The new flop is 0.11 ns slower from CLK to Q at that corner,
+partly because its clocked devices add about 9 um of gate to each of CK and
+CKB across the 22 flops. The address settle delay in ``arbos_ctrl`` was
+set for the old flop, and was checked again only by the access run at ss,
+-20 C, 0.95 V.
+
+Search bench on the whole periphery was too slow
+------------------------------------------------
+
+The first setup and hold deck held the sequencer, the decoder, 16 write
+drivers and all 22 flops, about 1,100 devices, and one 34.5 ns transient
+took 55 s at ss, 0.95 V with a 50 ps step limit. A search takes 13 of them
+at each corner. The flops under test and ``arbos_ctrl`` are now simulated
+whole, and the other loads are MOS gates of the same sizes: the clock
+devices of the 18 other flops (read from the flop's netlist, so they follow
+it), the clock inverters of the sequencer's 8 flops on CLK, and the
+predecoder and write-driver inputs on the flops' outputs. One transient
+then takes 7.8 s, and a whole search about 1.5 minutes.
+
+ngspice outside signoff finds no PSP model
+-------------------------------------------
+
+A search deck run by hand with ``ngspice -b`` stopped with "Unable to find
+definition of model ... sg13g2_lv_nmos_psp". signoff loads the kit's OSDI
+models through a ``.spiceinit`` in its own run folder, found through
+``SPICE_USERINIT_DIR``, which the command bench inherits. The search
+therefore runs its transients from inside the signoff command, and a deck
+run by hand needs ``SPICE_USERINIT_DIR`` set to that folder.
+
+Access runs stop after the input time moved
+-------------------------------------------
+
+With the inputs moved to 0.3 ns after the edge, the access bench stopped
+with "timestep too small" at ss, 1.08 V, 85 C (292.35 ns) and at ss, 0.95 V,
+-20 C, 50 ns period (728.5 ns), both a few nanoseconds after edge 14, in the
+read of word 15 (``signoff sim signoff/arbos.toml access --corner ss --at
+vdd=1.08 --at temp=85``, schematic). The circuit of commit c432e8f stops at
+the same point under the new decks (292.30 ns), while the decks of that
+commit run to the end on it (t_access 2.502 ns, 0 errors). The stop
+therefore follows the input timing of the deck, not the new flop or the
+output clear, and is the non-converging Newton solve already seen at
+``reltol=1e-3``. The access bench runs at ``reltol=1e-4`` for its timing in
+any case, and the 0.95 V, 50 ns deck at that setting runs to the end in
+704 s with 0 errors in 96 bits and an access time of 3.770 ns.
+
+Drawn array: DRC and LVS on the way to a clean core
+---------------------------------------------------
+
+The first layouts of ``layout/arbos_layout.py`` failed DRC and LVS in
+several small ways, each fixed in the script (``signoff run
+signoff/arbos_array.toml``, extracted layout):
+
+- Merging every layer's shapes also dropped the text labels, so LVS found
+  no ports. Only the drawn layers are merged now.
+- The n-well tie's Activ was 0.30 by 0.30 um, under the Act.d minimum area.
+  It is 0.30 by 0.42 um.
+- The Metal1 landings of the bitcell's gate contacts came 0.165 um from the
+  well-tie pad and 0.17 um from the VDDC via pad (M1.b). They are 0.16 um
+  wide with 0.05 um end caps.
+- The two VSS rails of a lone bitcell were joined only through the
+  substrate, which LVS refuses. A Metal1 strap on the tie column and via
+  stacks at the four corners join them.
+- The word-line contact's Metal1 landing had 0.061 um2 (M1.d). It is
+  0.30 by 0.30 um.
+- The switch had five errors (pSD.c, M1.c1, M1.d, pSD.c1, M1.b), each an
+  enclosure offset or a missing end cap.
+- LVS of the array refused the estimated ``cparasitic`` wire loads of
+  ``netlist/arbos_array.sp`` as ideal elements. ``gen_array.py --drawn``
+  types out the same array without them for LVS.
+
+VDDC restore bench on the drawn array
+-------------------------------------
+
+A 2 ns assist pulse left VDDC at 0.905 V at tt, short of its 0.842 V
+collapse level, so the restore time depended on the pulse length rather
+than on the rail. The array bench now holds the pulse for 5 ns.
+
+Extracted wire loads above the floorplan estimate
+-------------------------------------------------
+
+The extraction of the drawn array gives about 26 fF on each word line and
+27 and 25 fF on WA and WA_N, against 9.6 fF in the schematic's estimate,
+10.5 fF on each VDDC against 7.6 fF, and 6.9 fF on each bit line against
+7.6 fF. The drawn cell is 3.96 um wide against the 3.0 um of the estimate,
+so the array is 63 um wide instead of 48 um. The whole-macro benches
+still simulate the schematic array with the estimated loads; the word-line
+load is the figure to watch when they move to the extracted array.

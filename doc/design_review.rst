@@ -53,10 +53,10 @@ First review
    * - O5
      - Q was not 0 while READY was 0.
      - minor
-     - Q is gated in ``arbos_iso``, and PRE_HOLD clears the output latches.
-       The gate is now ISO (second review, case 4).
-     - wake: Q is compared after each wake-up before the first read (see
-       case 4).
+     - Q is gated with ISO in ``arbos_iso`` (second review, R4), and ISO
+       clears the output latches (third review, T3), so Q is 0 from ISO
+       rising until the first read after wake-up.
+     - wake: ``q_before_first_read`` (row ``q_zero_after_wake``), see T4.
    * - L1
      - The whole-macro rows never ran at slow-hot or fast-cold.
      - major
@@ -177,3 +177,74 @@ Second review
        wake-up step 4 and then step 5.
      - seq_sim releases SLEEP after each entry edge and checks READY within
        six cycles (``failures``).
+
+Third review
+------------
+
+The third review read the netlists, the benches and one waveform set of the
+first whole-macro runs. Every figure below is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A, D and WE reached the drain of the master pass gate's PMOS in
+       ``arbos_inreg``, whose body is VDDP. A host that keeps its bus levels
+       in sleep forward-biased those junctions and charged the collapsed
+       VDDP to 1.136 V (ff, 1.32 V, 85 C, every input high), and the pins
+       fed 1.53 uA into the periphery.
+     - major
+     - The master of ``arbos_inreg`` is a clocked inverter whose input
+       devices take the pin on their gates, and the slave is a clocked
+       inverter as well, so Q keeps the polarity of D. CLK and EN already
+       reached gates only in ``arbos_ctrl``. Every pin of the macro now
+       drives gates only.
+     - sleep_high: every input pin high, SLEEP high, clock stopped high;
+       ``i_vdd_pins_ua`` (VDD plus the pin currents, read from sense
+       sources between each driver and its pin) held to 3 uA by row
+       ``sleep_pins_high``, and ``vddp_v`` held to 0.2 V by row
+       ``sleep_pins_vddp``, both at ff. Fixed: 0.682 uA and 0.032 V. The
+       old flop gives 2.08 uA and 1.136 V, so only the VDDP row fails it.
+   * - T2
+     - The input hold time was set by CK and tested at one fixed delay, and
+       no setup or hold time was stated.
+     - minor
+     - Setup and hold of A, D, WE and EN are stated as 0.3 ns each at the
+       pins. They were characterised at ss and ff, 0.95 and 1.32 V, -20 and
+       85 C, and are worst at ss, -20 C, 0.95 V: setup 0.257 ns (EN,
+       margin 0.043 ns) and hold 0.243 ns (D and WE, margin 0.057 ns).
+       Every whole-macro bench changes its inputs 0.3 ns after the edge.
+     - inreg_timing: bisection of each data edge against CLK on the clock
+       buffer of ``arbos_ctrl`` and the flops, rows ``input_setup`` and
+       ``input_hold`` (max 0.3 ns) at every corner at 0.95 and 1.32 V;
+       the search at ss and ff, both supplies and both temperature ends
+       (``signoff sim signoff/arbos.toml inreg_timing --corner ss,ff --at
+       vdd=0.95,1.32 --at temp=-20,85``). The access bench at ss, -20 C,
+       0.95 V, 20 MHz reads with the new input time: 0 errors in 96 bits,
+       t_access 3.77 ns, at ``reltol=1e-4``.
+   * - T3
+     - PRE_HOLD cleared the sense amplifiers' output latches after sleep
+       entry edge 2, so Q fell one edge before ISO.
+     - minor
+     - ISO clears the output latches in ``arbos_senseamp``. Q now holds the
+       last read until ISO gates it to 0, and the latch is held at 0 while
+       VDDP returns, so Q reads 0 after wake-up until the first read.
+     - wake: ``q_entry_changes`` counts Q edges from entry edge 2 until ISO
+       rises, row ``q_held_to_iso`` (max 0). At tt: 16 with the old
+       circuit, 0 after the fix.
+   * - T4
+     - The table said that the wake bench compares Q after each wake-up
+       before the first read, and no script did.
+     - minor
+     - The wake post script counts the Q bits at 1 between READY rising
+       and the edge of the first read after each wake-up.
+     - wake: ``q_before_first_read``, row ``q_zero_after_wake`` (max 0),
+       with tests on an ideal macro (a stuck bit after either wake-up, a
+       pulse inside and outside the window, a READY that never rises).
+
