@@ -33,6 +33,16 @@ build/netlist/arbos_seq.sp: rtl/arbos_seq.sv flow/synth_seq.ys flow/synth_seq.sh
 checkerboard: all
 	signoff sim $(CONFIG) checkerboard --corner tt --at vdd=1.2 --at period_ns=20
 
+# supply sweeps outside CI, every corner: 0.95 V at 20 MHz and the 0.85 V
+# stretch at 10 MHz. Each sweep has its own folder because a run empties it,
+# and the second sweep runs even when the first fails.
+.PHONY: sweeps
+sweeps: all
+	status=0; \
+	signoff sim $(CONFIG) checkerboard -j 3 --out build/sweeps/vdd_0.95 --corner tt,ss,ff,sf,fs --at vdd=0.95 --at period_ns=50 || status=1; \
+	signoff sim $(CONFIG) checkerboard -j 3 --out build/sweeps/vdd_0.85 --corner tt,ss,ff,sf,fs --at vdd=0.85 --at period_ns=100 || status=1; \
+	exit $$status
+
 # everything CI runs
 test: all
 	$(PYTHON) -m pytest -q tests
