@@ -43,6 +43,11 @@ sweeps: all
 	signoff sim $(CONFIG) checkerboard -j 3 --out build/sweeps/vdd_0.85 --corner tt,ss,ff,sf,fs --at vdd=0.85 --at period_ns=100 || status=1; \
 	exit $$status
 
+# wake-up with VDD through 5 ohm and 20 pF, outside CI
+droop: all
+	$(PYTHON) bench/wake_droop.py 5 20p build/droop/wake_droop.sp
+	signoff sim bench/droop.toml wake_droop --corner tt --out build/droop/run
+
 # everything CI runs
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -247,4 +247,29 @@ first whole-macro runs. Every figure below is from the schematic.
      - wake: ``q_before_first_read``, row ``q_zero_after_wake`` (max 0),
        with tests on an ideal macro (a stuck bit after either wake-up, a
        pulse inside and outside the window, a READY that never rises).
-
+   * - T5
+     - In a write the bit line that the driver does not pull floats. The old
+       0 of the written cell pulls it down (to 0.49 V in the collapse bench
+       at ss, -20 C, 0.95 V), and the new 1 is written against it while WL
+       is high and VDDC is collapsed. The N-curve bench holds that line at
+       VDD and cannot see it.
+     - minor
+     - None needed. The assist pulse ends and VDDC is back at VDD more than
+       5 ns before WL falls, so the written node of the 4-sigma weak cell
+       stands at least 385 mV above its partner inverter's switching point
+       when WL falls (sf, -20 C, 0.95 V). The write driver is unchanged.
+     - collapse: ``weak_written_margin_mv``, the weak cell's QB at the WL
+       fall minus the switching point of its own Q inverter (with its
+       threshold shifts, supplied at the VDDC of that moment). Row
+       ``weak_written_node``, at least 0 mV at every corner at 0.95 and
+       1.32 V.
+   * - T6
+     - Every bench feeds VDD from an ideal source, so the header's inrush
+       into the discharged periphery never droops the array's supply.
+     - minor
+     - None needed. With VDD through 5 ohm and 20 pF, the array's VDD droops
+       by at most 3.2 mV at a header step and 6.3 mV over the whole wake
+       run at tt. No cell changes state.
+     - wake deck with the supply network, once outside CI at tt (Corner
+       crossings and supply sweeps, Supply droop at wake-up): 0 bit errors
+       in 528 bits, no probed cell flipped. Not run at ff, 1.32 V, 85 C.
