@@ -192,17 +192,21 @@ class Run:
             raise ValueError("no read toggled a Q bit, so no access time was measured")
         return 1e9 * worst
 
-    # sleep release to READY, for every release in the run
-    def t_ready_ns(self):
+    # each SLEEP release, the next one, and the READY rises between them
+    def releases(self):
         releases = crossings(self.time, self.wave["v(sleep)"], self.vdd / 2, False)
         ready = crossings(self.time, self.wave["v(ready)"], self.vdd / 2, True)
         if len(releases) == 0:
             raise ValueError("SLEEP never falls")
-        # a runt on READY is not the ready time: take its last rise before the next release
-        worst = 0.0
         for index, release in enumerate(releases):
             following = releases[index + 1] if index + 1 < len(releases) else math.inf
-            rises = ready[(ready > release) & (ready < following)]
+            yield release, following, ready[(ready > release) & (ready < following)]
+
+    # sleep release to READY, for every release in the run
+    def t_ready_ns(self):
+        # a runt on READY is not the ready time: take its last rise before the next release
+        worst = 0.0
+        for release, _, rises in self.releases():
             worst = max(worst, rises[-1] - release if len(rises) else math.inf)
         return 1e9 * worst
 
@@ -240,14 +244,8 @@ class Run:
 
     # Q bits at 1 between READY rising and the edge of the first read, after each wake-up
     def q_before_first_read(self):
-        releases = crossings(self.time, self.wave["v(sleep)"], self.vdd / 2, False)
-        ready = crossings(self.time, self.wave["v(ready)"], self.vdd / 2, True)
-        if len(releases) == 0:
-            raise ValueError("SLEEP never falls")
         bits = 0
-        for index, release in enumerate(releases):
-            following = releases[index + 1] if index + 1 < len(releases) else math.inf
-            rises = ready[(ready > release) & (ready < following)]
+        for release, following, rises in self.releases():
             if len(rises) == 0:
                 return math.inf
             first = [k for k, _ in self.reads() if rises[0] < self.edge(k) < following]
