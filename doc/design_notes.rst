@@ -276,3 +276,49 @@ The extraction of the drawn array gives about 26 fF on each word line and
 so the array is 63 um wide instead of 48 um. The whole-macro benches
 still simulate the schematic array with the estimated loads; the word-line
 load is the figure to watch when they move to the extracted array.
+
+Sense-amplifier bench fails at ss, -20 C, 0.95 V
+------------------------------------------------
+
+At the slow and cold crossing at 0.95 V the senseamp bench printed no
+figure (``signoff sim signoff/arbos.toml senseamp --corner ss --at vdd=0.95
+--at temp=-20 --samples 0``). Its threshold search after a read of 1 never
+bracketed the threshold, and both reads at a 100 mV split were reported
+wrong. The bench samples Q 0.8 ns after the edge of the SAE source, while
+the amplifier and its output latch take 0.62 ns (read of 1) and 0.77 ns
+(read of 0) from SAE's own half point, and SAE itself arrives late through
+its buffer at this supply. A copy of the deck with Q read 3 ns after SAE ran
+correctly at the same crossing: offset 2.1 mV, history -8.8 mV, SAE to Q
+0.77 ns, kickback 28 mV. The amplifier therefore works there, and the
+failure is the bench's fixed read time. The bench now reads Q 2 ns after
+the SAE source edge, and reads correctly at this crossing (offset 1.5 mV,
+SAE to Q 0.77 ns, kickback 28 mV).
+
+Access bench stops at fs, 0.95 V
+--------------------------------
+
+The access bench at fs and 0.95 V stopped with 'timestep too small' at
+172.6 ns (-20 C) and 212.5 ns (85 C), at the whole-macro setting
+``method=gear reltol=1e-3 cshunt=1e-17``. The node named is the reset
+buffer's, the first internal node of the deck, as in the earlier stops at
+``reltol=1e-3``. A copy of the deck at ``reltol=1e-4`` (node shunt kept) ran
+to its end at both temperatures, with 0 errors in 96 bits, access times of
+2.76 ns (-20 C) and 2.61 ns (85 C), smallest splits of 891 and 871 mV, and
+WL to precharge gaps of 269 and 334 ps. The block works at fs and 0.95 V,
+and the stop is the simulator's. The access bench now runs at
+``reltol=1e-4`` in any case (see the simulation cost), and these crossings
+were run again at that setting (Corner crossings and supply sweeps).
+
+Checkerboard at 0.85 V fails at ss
+----------------------------------
+
+The 0.85 V, 10 MHz checkerboard at ss, -20 C (``signoff sim
+signoff/arbos.toml checkerboard --corner ss --at vdd=0.85 --at
+period_ns=100``, schematic, commit 5967d51) ran to its end with 256 of 512
+bits wrong. Every read returned 0 on every bit, the last read of each
+pattern returned F0F0, and SAE fired on the last write of each pattern,
+which no read cycle does. The same run at tt passes with 0 errors. The
+cause has not been found yet: the run saved only the bench's usual
+vectors, which do not include the sense amplifiers' output latches or the
+SAE latch. The case stands in ``signoff/pending`` under ``sweeps``. This is
+the specification's stretch supply, below its 0.95 V range.

@@ -1,7 +1,10 @@
 Floorplan estimate
 ==================
 
-The schematics carry wire loads from this estimate until the array is drawn.
+The schematics carry wire loads from this estimate. The array is now drawn
+(3.96 um by 1.70 um cells, 63.4 um by 29.9 um in all), but the whole-macro
+benches still simulate the schematic array with these loads; the design
+notes compare them with the extraction.
 Each load is a kit ``cparasitic`` capacitor to VSS at 0.2 fF per um of wire,
 which is the order of a minimum-width Metal2 line over field at 0.5 um pitch.
 Junction areas and perimeters of every transistor are computed by the kit's

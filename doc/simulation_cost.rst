@@ -2,169 +2,153 @@ Simulation cost
 ===============
 
 Every whole-macro deck simulates about 3,300 transistors: the 1,536 of the
-array and its 48 switch devices, the periphery, the sequencer's 21 standard
-cells, and the bench's input buffers and Q loads. Each run uses one thread.
-The decks save only the vectors that their post script reads, so memory
-stays near the size of the loaded netlist.
+array and its 48 switch devices, 1,240 in the periphery, the sequencer's 21
+standard cells (340 transistors), and the bench's input buffers and Q
+loads. Each run uses one thread. The decks save only the vectors that their
+post script reads, so memory stays near the size of the loaded netlist
+(about 285 MB). The model evaluation of the kit's PSP transistors takes
+about 90% of the analysis time, so the cost follows the number of Newton
+iterations, and through them the number of time points.
 
-Measured runs
--------------
+Settings
+--------
 
-The figures below are the analysis time and the peak program size that
-ngspice reports through ``rusage all`` at the end of each deck, read with
-``python3 bench/cost.py build/signoff/arbos`` after the CI run. All are
-schematic runs on this machine (8 cores, 24 GB).
+.. list-table::
+   :header-rows: 1
 
-These runs are those of the second CI run of 2026-12-25 (``.ci/run`` on
-a clean clone), with eight runs sharing the eight cores, so each CPU time
-is somewhat above that of the same run on an idle machine. The main job,
-the checkerboard at tt, 1.2 V, took 2,086 s (35 min) and 285 MB; the wake
-bench at tt 1,295 s (22 min) and 280 MB. The access bench runs at ss and
-ff in CI; at tt (``signoff sim signoff/arbos.toml access --corner tt``,
-1.2 V, -20 C) it took 549 s and 275 MB.
+   * - decks
+     - integration and tolerance
+     - node shunt
+     - step limit
+   * - checkerboard, wake, active, sleep, sleep_high
+     - gear, ``reltol=3e-4``
+     - ``cshunt=1e-17`` (0.01 fF on every node)
+     - 200 ps
+   * - access
+     - gear, ``reltol=1e-4``
+     - none
+     - 100 ps
+
+Every deck uses KLU, which takes half the time of the default solver here,
+and starts every cell and VDDP from ``.ic`` values. The design notes record
+why each setting was chosen ("Timestep too small in the whole-macro runs"
+and "Step limit: timestep too small during wake-up at sf").
+
+Tolerance against a tighter run
+-------------------------------
+
+Each comparison below holds the circuit fixed and changes the tolerance
+alone. All are schematic runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - setting
+     - figures
+     - time points
+   * - access, ss, 1.08 V, -20 and 85 C, ff, -20 C (circuit of commit
+       c432e8f)
+     - ``reltol=1e-5 cshunt=1e-17``, 50 ps step (reference)
+     - t_access 2.393 and 2.423 ns at ss, 0.981 ns at ff
+     -
+   * - the same
+     - ``reltol=1e-4``, 100 ps step (second CI run of 2026-12-25)
+     - t_access 2.44 ns at ss, 85 C, 0.7% above the reference
+     - 7,286
+   * - access, tt, 1.08 V, -20 C (the signoff notes)
+     - ``reltol=1e-3 cshunt=1e-17`` against ``1e-4``
+     - t_access 1.918 against 1.864 ns (2.9%), gap 205 against 224 ps
+     - 278 against 446 s
+   * - checkerboard, tt, 1.08 V (this commit's circuit)
+     - ``reltol=1e-4``
+     - 0 errors in 512 bits, split 906.2 mV, gap 250.5 ps; 33.8 CPU-min
+     - 30,137
+   * - the same
+     - ``reltol=3e-4 cshunt=1e-17`` (CI run below)
+     - 0 errors in 512 bits, split 911.6 mV (+0.6%), gap 252.6 ps
+       (+0.8%); 23.4 CPU-min
+     - 21,386
+   * - wake, tt and ss (circuit of commit c432e8f)
+     - ``reltol=1e-4`` (second CI run of 2026-12-25)
+     - t_ready 100.1 ns at ss, 0 errors in 528 bits
+     - 18,670 and 19,336
+   * - the same
+     - ``reltol=3e-4 cshunt=1e-17``
+     - t_ready 99.9 and 100.1 ns, 0 errors in 528 bits
+     - 13,952 and 13,956
+   * - checkerboard, 0.85 V, 10 MHz, tt (circuit of commit c432e8f)
+     - ``reltol=1e-4`` against ``3e-4 cshunt=1e-17``
+     - 0 errors in both; split 669.5 mV and gap 350.1 ps at ``3e-4``
+     - 55,923 against 46,873
+
+The access bench keeps ``reltol=1e-4``, which lies within 1% of the
+reference, because ``1e-3`` moved its access time by 2.9%, more than the
+2% that a row of the specification and the model can take. On the
+functional benches ``3e-4`` moves the split and the WL to precharge gap by
+under 1%, against margins of 383 mV over the 400 mV split row and
+68 ps over the 100 ps gap row (checkerboard, sf, 1.32 V), and saves 26 to 31% of
+the time points. ``1e-3`` with the shunt saved half of them but stopped
+three of the runs (design notes).
+
+CI run
+------
+
+``.ci/run`` on a clean clone of commit 5967d51 (``time``, empty HOME) ended
+with SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, 46 of
+47 rows met and the model row pending. It took 114 minutes of wall time and
+547 minutes of CPU time. During that run the supply sweeps and crossings of
+the Corner crossings document and one comparison run shared the eight
+cores, with 11 to 13 processes running most of the time, so the wall time
+is far above that of CI on an idle machine. Its CPU time, divided by the
+eight cores, puts an idle run at no less than 69 minutes. A clean-clone run
+of commit 1063a6a, before the tolerance change and with the rows ordered
+longest first, took 77.3 minutes of wall time for 595 CPU-minutes.
+
+The CPU times below were sampled from each ngspice process every 20 s
+during that run, so they carry the slowdown of the crowded machine and
+are high by an unknown share.
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - CPU time (s)
-     - peak size (MB)
+     - CPU time (min)
      - time points
-   * - access/ff_temp_-20
-     - 470
-     - 275
-     - 7,834
-   * - access/ss_temp_-20_vdd_1.08
-     - 549
-     - 275
-     - 7,669
-   * - access/ss_temp_85_vdd_1.08
-     - 521
-     - 275
-     - 7,286
-   * - active/tt
-     - 746
-     - 277
-     - 9,895
-   * - checkerboard/ff_vdd_1.08
-     - 2,103
-     - 284
-     - 28,294
-   * - checkerboard/ff_vdd_1.32
-     - 2,213
-     - 285
-     - 29,865
-   * - checkerboard/fs_vdd_1.08
-     - 2,120
-     - 284
-     - 28,986
-   * - checkerboard/fs_vdd_1.32
-     - 2,155
-     - 285
-     - 30,185
-   * - checkerboard/sf_vdd_1.08
-     - 2,369
-     - 285
-     - 31,018
-   * - checkerboard/sf_vdd_1.32
-     - 2,455
-     - 286
-     - 32,377
-   * - checkerboard/ss_vdd_1.08
-     - 2,409
-     - 285
-     - 31,124
-   * - checkerboard/ss_vdd_1.32
-     - 2,479
-     - 286
-     - 32,415
-   * - checkerboard/tt
-     - 2,086
-     - 285
-     - 30,552
-   * - checkerboard/tt_period_ns_100_vdd_0.85
-     - 3,115
-     - 299
-     - 55,923
-   * - checkerboard/tt_vdd_1.08
-     - 2,244
-     - 285
-     - 29,967
-   * - checkerboard/tt_vdd_1.32
-     - 2,315
-     - 285
-     - 31,165
-   * - sleep/ff
-     - 75
-     - 272
-     - 1,253
-   * - wake/ff
-     - 1,213
-     - 280
-     - 18,546
-   * - wake/fs
-     - 1,210
-     - 280
-     - 17,839
-   * - wake/sf
-     - 1,375
-     - 280
-     - 19,026
-   * - wake/ss
-     - 1,365
-     - 281
-     - 19,336
-   * - wake/tt
-     - 1,295
-     - 280
-     - 18,670
+   * - checkerboard, 12 runs at 50 MHz
+     - 21.8 to 26.8 (tt, 1.2 V, the slowest)
+     - 19,731 to 22,738
+   * - checkerboard, 0.85 V, 10 MHz, tt
+     - 40.1
+     - 46,586
+   * - wake, five corners
+     - 15.0 to 17.0
+     - 13,129 to 14,097
+   * - access, ss at -20 and 85 C, ff at -20 C
+     - 8.4 to 8.8
+     - 7,351 to 7,825
+   * - active, tt
+     - 9.0
+     - 7,150
+   * - sleep and sleep_high, ff
+     - 1.1 to 1.3
+     - 1,212 to 1,241
 
-The budget of 20 minutes and 1.5 GB for one whole-macro run is met for
-memory and missed for time: a checkerboard takes 35 to 41 minutes of CPU
-time and a wake run 20 to 23 minutes; the access, active and sleep runs are
-within it. The checkerboard's 71 cycles need about 30,000 time points with
-the 200 ps step limit, and the model evaluation of the kit's PSP
-transistors takes about 90% of the time.
+Budget
+------
 
-What was done to make the runs cheaper:
+The budget is 20 CPU-minutes for each whole-macro run at 50 MHz, and
+60 minutes of CI wall time on eight cores before the array is extracted in
+the whole-macro runs (90 minutes after). The wake, access, active and sleep
+runs are within the 20 minutes. The checkerboard is not: 21.8 to 26.8
+CPU-minutes, about 30% less than at ``reltol=1e-4``, and the 10 MHz run
+takes 40.1 minutes against the 40 in proportion to its length. The CI wall
+time on an idle machine was not measured in this change; the estimate above
+(at least 69 minutes) misses the 60-minute target. Both stay in
+``signoff/pending`` under ``sim-time-budget``.
 
-- KLU instead of the default sparse solver (half the time of a 10-cycle
-  probe).
-- An explicit step limit (200 ps on the functional benches, 100 ps on the
-  access bench). Without one, ngspice limits the step to the print step; at
-  1 ns the sf runs stopped during wake-up (see the design notes).
-- Only measured vectors are saved.
-- Every cell and VDDP start from ``.ic`` values, so the operating point
-  takes 20 s instead of minutes of gmin stepping.
-
-Three recorded attempts to loosen the tolerance, each described in the
-design notes under "Timestep too small in the whole-macro runs":
-
-1. ``reltol=1e-3`` with trapezoidal and gear integration, with KLU and the
-   default solver, with a node shunt and larger ``vntol``, ``abstol`` and
-   ``gmin``: every whole-macro bench stops with "timestep too small".
-2. ``reltol=1e-3`` with ``itl4=100``: the access bench stops at the same
-   read, after 1,414 Newton iterations on one time point.
-3. ``reltol=3e-4``: a quarter fewer Newton iterations on the access bench,
-   but the checkerboard and wake benches stop during wake-up at tt and ss.
-
-The load of the transistor models takes 91% of the analysis time (access
-bench, tt, 1.08 V, -20 C: 493 s of 542 s), so the cost follows the number
-of Newton iterations times the number of transistors, and the transistors
-are those of the macro itself: 1,584 in the array and its switches, 340 in
-the synthesised sequencer, 1,152 more in the periphery, and 160 in the
-bench's drivers and Q loads. The time budget therefore stands unmet in
-``signoff/pending`` under ``sim-time-budget``, with the best figure below.
-
-Whole CI
---------
-
-``.ci/run`` on a clean clone, with ``signoff run`` on 8 cores, took
-95.7 minutes of wall time and 628 minutes of CPU time (``time .ci/run``,
-second CI run of 2026-12-25). This misses both the 90-minute budget of the
-issue and the specification's aim of 30 minutes. The twelve checkerboard
-runs alone take about 470 CPU minutes, and the 10 MHz checkerboard at
-0.85 V (52 min) and the typical checkerboard started only after the first
-eight checkerboards had finished, so they set the end of the run. The first
-CI run, with a 1 ns step limit, took 69 minutes but lost three runs to
-"timestep too small" (see the design notes).
+Four attempts to loosen the tolerance further are recorded in the design
+notes: ``reltol=1e-3`` with many options, ``itl4=100``, ``reltol=3e-4``
+without the node shunt, and ``reltol=1e-3`` with the node shunt. The first
+three stopped with "timestep too small"; the fourth ran some of the runs in
+half the time points and stopped three others.

@@ -42,59 +42,110 @@ benches.
 | WE | input | VDDP | 1 write, 0 read |
 | A[3:0] | input | VDDP | word address |
 | D[15:0] | input | VDDP | write data |
-| Q[15:0] | output | VDD | read data, held through writes until the next read; 0 while ISO is 1 and after wake-up until the first read |
+| Q[15:0] | output | VDD | read data, held through writes and through sleep entry until ISO rises; 0 while ISO is 1 and after wake-up until the first read |
 | SLEEP | input | VDD | 1 requests sleep, sampled at the rising edge |
 | RESET_N | input | VDD | asynchronous reset of the sequencer to the asleep state |
 | READY | output | VDD | 1 when accesses are accepted |
 
-A, D, EN, WE and SLEEP meet setup and hold to the rising edge of CLK. CLK
-must run for four cycles after SLEEP rises and may then stop.
+A, D, EN and WE must be stable from 0.3 ns before to 0.3 ns after the rising
+edge of CLK, measured at the pins between the 50% points. Both times were
+characterised at ss, -20 C, 0.95 V, where the searches of the `inreg_timing`
+bench need 0.257 ns of setup (EN) and 0.243 ns of hold (D and WE), and the
+rows `input_setup` and `input_hold` hold them to 0.3 ns at every corner at
+0.95 and 1.32 V (schematic). Every whole-macro bench changes its inputs
+exactly 0.3 ns after the edge. SLEEP goes to the sequencer's library flops,
+which the kit's flow times with SLEEP arriving up to 4 ns after CLK. The
+input pins drive transistor gates only, so the host may keep any level on
+them during sleep. CLK must run for four cycles after SLEEP rises and may
+then stop.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of this
-repository at commit 55d4a21 on 2026-12-25, which ran `signoff run signoff/arbos.toml` and
-ended SIGNOFF OPEN (39 of 40 rows met; the model row is pending). Every
-figure is from the **schematic**: hand-written netlists with estimated wire
-loads and the synthesised sequencer as transistors; no layout is drawn yet.
-"Worst" is the worst value over the runs that the row names.
+The figures below come from one run: `.ci/run` on a clean clone of this
+repository at commit 5967d51 on 2026-12-25, which ran both configurations.
+`signoff run signoff/arbos_array.toml` ended SIGNOFF PASS, and
+`signoff run signoff/arbos.toml` ended SIGNOFF OPEN with 46 of 47 rows met;
+the model row is pending. Figures marked **extracted** come from the drawn
+and extracted array; every other figure is from the **schematic**:
+hand-written netlists with estimated wire loads and the synthesised
+sequencer as transistors. "Worst" is the worst value over the runs that the
+row names.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | all five corners at 1.08 and 1.32 V |
-| function at typical, bit errors (512 bits) | 0 | 0 | tt, 1.2 V, 27 C |
-| checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 | tt |
-| read access time, clock edge to sense output | 5 ns | 2.44 ns | ss, 1.08 V, 85 C |
-| sleep release to READY | 120 ns | 100.1 ns | ss |
-| pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | all five corners |
-| active current, 50 MHz, alternating read and write | 120 uA | 76.5 uA | tt |
-| sleep current | 3 uA (stretch 1.5 uA) | 0.68 uA | ff, 1.32 V, 85 C |
-| read SNM over the 25 mV floor, mean of 200 samples | 0 mV | 137.8 mV | fs, 85 C, 0.95 V |
-| read SNM margin sigma over mean | 0.25 | 0.073 | fs, 85 C, 0.95 V |
-| write current I_W at the collapse level, mean of 200 samples | 0 uA | 22.6 uA | ss, -20 C, 0.95 V |
-| I_W sigma over mean | 0.25 | 0.106 | ss, -20 C, 0.95 V |
-| hold SNM over the floor at the collapse level, mean | 0 mV | 219 mV | fs, 85 C, 0.95 V |
-| hold margin sigma over mean | 0.25 | 0.047 | fs, 85 C, 0.95 V |
-| sequencer: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| sequencer: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 5.39 ns, 0.136 ns, 0 | kit flow, slow and fast libraries |
-| project: sense-amplifier offset sigma, 20 samples | 60 mV | 51.7 mV | tt |
-| project: sense-amplifier kickback | 40 mV | 37.6 mV | ff |
-| project: smallest bit-line split at SAE | 400 mV | 774 mV | checkerboard, sf, 1.08 V |
-| project: WL to precharge gap | 100 ps | 143.5 ps | access, ff, -20 C |
-| project: 4-sigma weak cell written within the assist pulse | 1 | 1 | all five corners at 0.95 and 1.32 V |
-| project: VDDC restored before WL falls, slack | 0 ns | 5.0 ns | ss, 0.95 V |
+| row | limit | worst | where | from |
+|---|---|---|---|---|
+| checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | all five corners at 1.08 and 1.32 V | schematic |
+| function at typical, bit errors (512 bits) | 0 | 0 | tt, 1.2 V, 27 C | schematic |
+| checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 | tt | schematic |
+| read access time, clock edge to sense output | 5 ns | 2.48 ns | ss, 1.08 V, 85 C | schematic |
+| sleep release to READY | 120 ns | 100.0 ns | ss | schematic |
+| pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | all five corners | schematic |
+| active current, 50 MHz, alternating read and write | 120 uA | 78.8 uA | tt | schematic |
+| sleep current | 3 uA (stretch 1.5 uA) | 0.68 uA | ff, 1.32 V, 85 C | schematic |
+| read SNM over the 25 mV floor, mean of 200 samples | 0 mV | 137.8 mV | fs, 85 C, 0.95 V | schematic |
+| read SNM margin sigma over mean | 0.25 | 0.073 | fs, 85 C, 0.95 V | schematic |
+| write current I_W at the collapse level, mean of 200 samples | 0 uA | 22.6 uA | ss, -20 C, 0.95 V | schematic |
+| I_W sigma over mean | 0.25 | 0.106 | ss, -20 C, 0.95 V | schematic |
+| hold SNM over the floor at the collapse level, mean | 0 mV | 219 mV | fs, 85 C, 0.95 V | schematic |
+| hold margin sigma over mean | 0.25 | 0.047 | fs, 85 C, 0.95 V | schematic |
+| sequencer: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
+| sequencer: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 5.39 ns, 0.136 ns, 0 | kit flow, slow and fast libraries | routed sequencer |
+| project: sense-amplifier offset sigma, 20 samples | 60 mV | 51.6 mV | tt | schematic |
+| project: sense-amplifier kickback | 40 mV | 37.6 mV | ff | schematic |
+| project: smallest bit-line split at SAE | 400 mV | 783 mV | checkerboard, sf, 1.08 V | schematic |
+| project: WL to precharge gap | 100 ps | 143.1 ps | access, ff, -20 C | schematic |
+| project: 4-sigma weak cell written within the assist pulse | 1 | 1 | all five corners at 0.95 and 1.32 V | schematic |
+| project: weak cell's written node over its partner's switching point as WL falls | 0 mV | 385 mV | sf, -20 C, 0.95 V | schematic |
+| project: VDDC restored before WL falls, slack | 0 ns | 5.0 ns | ss, 0.95 V | schematic |
+| project: input setup and hold needed at the pins | 0.3 ns each | 0.257 ns, 0.243 ns | ss, -20 C, 0.95 V | schematic |
+| project: sleep with every input high, VDD and pin current; VDDP | 3 uA; 0.2 V | 0.68 uA; 0.03 V | ff, 1.32 V, 85 C | schematic |
+| project: Q edges from entry edge 2 to ISO; Q bits at 1 after wake-up | 0; 0 | 0; 0 | wake, every corner | schematic |
+| project: VDDC back within 5% after WA falls, drawn array | 0.45 ns | 0.376 ns | fs | extracted |
+| project: LU.b and wide-metal violations, drawn array | 0, 0 | 0, 0 | own check | drawn layout |
 
-The rows still open are listed in `signoff/pending`: the model, the drawn
-array, the datasheet, the circuit and layout faults, the corner crossings
-and sweeps, and the simulation-time budget.
+The rows of the specification name the extracted array, and the whole-macro
+benches still simulate the schematic array; this and the other open items
+are listed in `signoff/pending`: the model, the array in the whole-macro
+benches, the datasheet, the cell-width fault, the sweeps below 1.08 V and
+the simulation-time budget. Runs outside CI at the crossings of the
+specification's ranges and the supply sweeps are recorded in the Corner
+crossings and supply sweeps document.
+
+## Drawn array
+
+The array, its 16 collapse switches and its ties are drawn by
+`layout/arbos_layout.py` (`make layout`, GDS in `build/gds`) and judged by
+`signoff run signoff/arbos_array.toml`: zero DRC errors, LVS match, and the
+extracted array simulated at the five corners. The figures below are from
+that run in the CI run named under Results.
+
+| quantity | value |
+|---|---|
+| bitcell pitch | 3.96 um x 1.70 um (6.73 um2) |
+| switch row | 2.70 um high, on the 3.96 um column pitch |
+| array | 63.4 um x 29.9 um; 1935.1 um2 as signoff measures it, with the well overhangs |
+| VDDC back within 5% of VDD after WA falls, extracted | 0.376 ns worst (fs) against the row's 0.45 ns |
+| LU.b and wide-metal violations, own check | 0 and 0 |
+
+Cells are mirrored in both directions. A contacted P+ substrate-tie column
+runs on every column boundary through the bitcells and the switch row, so
+each cell ties VSS to the substrate inside itself. Every bitcell has an
+n-well tie under its VDD rail, shared with its mirrored neighbour, and every
+switch has one beside MPH. The extraction gives about 26 fF on each word
+line against the 9.6 fF that the schematic array carries as an estimate;
+the whole-macro benches still simulate that schematic array (see
+`signoff/pending`).
+
+![drawn array](doc/arbos_array.png)
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool that this project needs and does
 not contain. `signoff run signoff/arbos.toml` runs every bench at the
-corners of the locked limits and holds each figure to its row. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
-listed in `signoff/pending`, which CI prints.
+corners of the locked limits and holds each figure to its row.
+`signoff run signoff/arbos_array.toml` judges the drawn array: DRC, LVS,
+extraction, and the rows on the extracted array. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
+in `signoff/pending`, which CI prints.
 
 ## Set-up and commands
 
@@ -103,12 +154,15 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
 `$PDK_ROOT` and `signoff` on the path. Two commands do the rest:
 
 ```
-make checkerboard    # the main job: checkerboard and inverse at the typical corner
-.ci/run              # installs the Python packages, builds, runs the tests and signoff run
+make checkerboard    # the main job: one checkerboard and inverse at tt, 1.2 V, 27 C, 50 MHz
+.ci/run              # installs the Python packages, builds, runs the tests and both signoff runs
+make sweeps          # outside CI: the checkerboard at 0.95 V, 20 MHz and 0.85 V, 10 MHz, every corner
 ```
 
-`.ci/run` installs missing system tools with apt and the Python packages of
-`requirements.txt` into `build/venv`, then runs `make test`.
+`make checkerboard` is one whole-macro transient on one thread and takes
+about 25 minutes (26.8 CPU-minutes in the CI run above, on a crowded machine). `.ci/run` installs missing system tools with apt and the
+Python packages of `requirements.txt` (KLayout's Python module among them)
+into `build/venv`, then runs `make test`.
 
 ## Repository
 
@@ -117,8 +171,9 @@ make checkerboard    # the main job: checkerboard and inverse at the typical cor
 | `netlist/` | one subcircuit for each block; `arbos_array.sp` is typed out by `gen_array.py` |
 | `rtl/`, `tb/` | the sequencer and its Icarus testbench |
 | `flow/` | synthesis of the sequencer, the script that types its SPICE netlist, and its place-and-route flow (`seq_flow.sh`) |
-| `bench/` | ngspice decks and their post scripts; the whole-macro decks are typed out by `gen_macro.py` |
+| `bench/` | ngspice decks and their post scripts; the whole-macro decks are typed out by `gen_macro.py`; `crossings.toml` adds the passive corners for runs outside CI |
+| `layout/` | the layout script of the array, the own LU.b and wide-metal checks, and the plot script |
 | `model/` | the RSNM, N-curve and access-time extractors |
-| `tests/` | extractor tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | floorplan estimate, design notes, design review, simulation cost |
+| `tests/` | extractor and rule-check tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `signoff/` | the two configurations, the locked limits copy and the pending list |
+| `doc/` | floorplan estimate, design notes, design review, simulation cost, crossings and sweeps, layout plots |
