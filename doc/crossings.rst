@@ -8,10 +8,112 @@ the crossings that no corner reaches, and the supply goes down to 0.95 V at
 20 MHz at every corner. These cases are run outside CI and recorded here,
 failures included. Every figure below comes from a schematic run (kit
 models, estimated wire loads, nominal devices without mismatch) in ngspice
-on one thread. The runs used the netlists and benches as they stood before
-the change to the input flops and output latches and the drawn array, with
-the collapse bench as committed. The whole-macro and sense-amplifier
-figures can move with that change, and were not run again.
+on one thread. The runs were made in two passes. The first used the
+netlists and benches of commit c432e8f, before the change to the input
+flops and output latches, with the whole-macro decks at ``reltol=1e-3
+cshunt=1e-17``; its results are kept in the sections after the next. The
+second used commit 5967d51, the circuit of the CI run that the README
+names, with the functional decks at ``reltol=3e-4 cshunt=1e-17`` and the
+access bench at ``reltol=1e-4``, and repeated every bench whose circuit or
+setting had changed: access, sleep, senseamp and the supply sweeps. The
+cell and write-column benches had not changed, and were not run again.
+
+Second pass, commit 5967d51
+---------------------------
+
+Every block works at every crossing. Each line is one ``signoff sim``
+command of the form given under Crossings below, with ``--at vdd`` and
+``--at temp`` set to the crossing's values, also at ss_bcs and ff_wcs, so
+that one point runs for each crossing.
+
+.. list-table:: access (96 bits), sleep and senseamp (nominal devices)
+   :header-rows: 1
+
+   * - crossing
+     - bit errors
+     - access time (ns)
+     - smallest split (mV)
+     - WL to precharge gap (ps)
+     - sleep current, array and sequencer (uA)
+     - SAE to Q (ns)
+     - kickback (mV)
+   * - ss cold low
+     - 0
+     - 3.779
+     - 724
+     - 329
+     - 0.000216, 0.000139
+     - 0.768
+     - 27.6
+   * - ss cold high
+     - 0
+     - 1.470
+     - 1,090
+     - 192
+     - 0.00130, 0.000738
+     - 0.338
+     - 37.2
+   * - ff hot low
+     - 0
+     - 1.985
+     - 794
+     - 282
+     - 0.517, 0.179
+     - 0.418
+     - 33.7
+   * - sf cold low
+     - 0
+     - 2.712
+     - 634
+     - 268
+     - 0.00153, 0.00105
+     - 0.595
+     - 29.1
+   * - sf hot low
+     - 0
+     - 2.613
+     - 645
+     - 329
+     - 0.112, 0.0570
+     - 0.579
+     - 29.0
+   * - fs cold low
+     - 0
+     - 2.795
+     - 889
+     - 267
+     - 0.00153, 0.000705
+     - 0.556
+     - 32.9
+   * - fs hot low
+     - 0
+     - 2.650
+     - 869
+     - 331
+     - 0.0953, 0.0246
+     - 0.540
+     - 32.1
+   * - ss_bcs, -20 C, 1.08 V
+     - 0
+     - 2.413
+     - 942
+     - 284
+     - 0.000412, 0.000252
+     - 0.488
+     - 33.0
+   * - ff_wcs, 85 C, 1.32 V
+     - 0
+     - 1.122
+     - 1,044
+     - 168
+     - 0.678, 0.244
+     - 0.236
+     - 34.2
+
+The access bench ran to its end at fs and 0.95 V at ``reltol=1e-4``, where
+the first pass had stopped. The senseamp bench reads Q 2 ns after the SAE
+source edge since the first pass (design notes), and the slow, cold, low
+case is kept as the row ``sense_delay_slow_low``.
 
 Crossings
 ---------
@@ -613,107 +715,76 @@ sweep in its own folder under ``build/sweeps``:
    signoff sim signoff/arbos.toml checkerboard -j 3 --out build/sweeps/vdd_0.95 --corner tt,ss,ff,sf,fs --at vdd=0.95 --at period_ns=50
    signoff sim signoff/arbos.toml checkerboard -j 3 --out build/sweeps/vdd_0.85 --corner tt,ss,ff,sf,fs --at vdd=0.85 --at period_ns=100
 
-Each corner keeps its own temperature and passives. The CPU time is the
-analysis time that ngspice reports at the end of the run, with other jobs
-sharing the machine's eight cores.
+Each corner keeps its own temperature and passives. The results below are
+those of the second pass (commit 5967d51, functional decks at
+``reltol=3e-4 cshunt=1e-17``), run with the target's lines one corner at a
+time.
 
-At 0.95 V and 20 MHz (``build/sweeps/vdd_0.95``, run by ``make sweeps``):
-
-.. list-table::
+.. list-table:: 0.95 V, 20 MHz
    :header-rows: 1
 
    * - corner
-     - bit errors
-     - bits compared
+     - bit errors (of 512)
      - smallest split (mV)
      - WL to precharge gap (ps)
-     - CPU time (s)
    * - tt, 27 C
-     - stopped at 3.327 us
-     -
-     -
-     -
-     - 1,332
+     - 0
+     - 785
+     - 303
    * - ss, -20 C
-     - stopped at 1.129 us
-     -
-     -
-     -
-     - 473
+     - 0
+     - 728
+     - 336
    * - ff, 85 C
      - 0
-     - 512
-     - 773
-     - 241
-     - 1,326
+     - 803
+     - 277
    * - sf, -20 C
-     - stopped at 1.378 us
-     -
-     -
-     -
-     - 591
+     - 0
+     - 638
+     - 271
    * - fs, 85 C
-     - stopped at 1.127 us
+     - stopped at 1.178 us
      -
      -
-     -
-     - 451
 
-Only the ff run reached its end, with no error. The other four stopped with
-'timestep too small' (node named: the reset buffer's, as in every earlier
-stop), each a little after a rising clock edge, at the whole-macro setting
-``method=gear reltol=1e-3 cshunt=1e-17``. They give no result, so the
-checkerboard at 0.95 V and 20 MHz is shown at ff alone. The access bench
-stopped in the same way at fs and 0.95 V and ran at ``reltol=1e-4`` (see
-the access crossings above), which suggests the same remedy here. It was
-not tried on the checkerboard for lack of time.
-
-As first written, the target ran the second sweep only when the first
-passed, so the 0.85 V sweep did not start from ``make sweeps``. The target
-now runs both and fails if either does. The 0.85 V sweep was then started
-alone with its own line of the target (``build/sweeps/vdd_0.85``):
-
-.. list-table::
+.. list-table:: 0.85 V, 10 MHz (stretch)
    :header-rows: 1
 
    * - corner
-     - bit errors
-     - bits compared
+     - bit errors (of 512)
      - smallest split (mV)
      - WL to precharge gap (ps)
-     - CPU time (s)
    * - tt, 27 C
-     - stopped at 3.153 us
-     -
-     -
-     -
-     - 880
+     - 0
+     - 669
+     - 354
    * - ss, -20 C
-     - not finished
-     -
-     -
-     -
-     -
+     - 256
+     - -647
+     - 401
    * - ff, 85 C
-     - stopped at 2.552 us
+     - stopped at 6.852 us
      -
      -
-     -
-     - 707
    * - sf, -20 C
-     - not finished
-     -
-     -
-     -
-     -
+     - 264
+     - -548
+     - 306
    * - fs, 85 C
      - not finished
      -
      -
-     -
-     -
 
-The tt and ff runs stopped with 'timestep too small' in the same way. The
-ss, sf and fs runs were stopped unfinished after 15, 3 and under 1 minutes
-of CPU time, when the time set aside for these runs ran out. The 0.85 V
-stretch has no result at any corner, and the 0.95 V sweep has one at ff.
+The runs marked stopped ended with "timestep too small". A copy of the fs
+run at 0.95 V with ``reltol=1e-4`` and the run at fs and 0.85 V were still
+running when this record was closed and have no result. At ss and 0.85 V
+every read returns 0 and SAE fires on the last write of each pattern; at sf
+reads return the neighbouring word. The design notes hold what is known of
+both. The first pass, at
+``reltol=1e-3 cshunt=1e-17`` on commit c432e8f, reached the end of the
+0.95 V sweep at ff alone (0 errors, 773 mV, 241 ps) and stopped with
+"timestep too small" at the other four corners and at tt and ff at 0.85 V;
+its ss, sf and fs runs at 0.85 V were stopped unfinished. As first written,
+the target ran the second sweep only when the first passed; it now runs
+both and fails if either does.

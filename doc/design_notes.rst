@@ -309,8 +309,8 @@ and the stop is the simulator's. The access bench now runs at
 ``reltol=1e-4`` in any case (see the simulation cost), and these crossings
 were run again at that setting (Corner crossings and supply sweeps).
 
-Checkerboard at 0.85 V fails at ss
-----------------------------------
+Checkerboard at 0.85 V fails at ss and sf
+-----------------------------------------
 
 The 0.85 V, 10 MHz checkerboard at ss, -20 C (``signoff sim
 signoff/arbos.toml checkerboard --corner ss --at vdd=0.85 --at
@@ -320,5 +320,10 @@ pattern returned F0F0, and SAE fired on the last write of each pattern,
 which no read cycle does. The same run at tt passes with 0 errors. The
 cause has not been found yet: the run saved only the bench's usual
 vectors, which do not include the sense amplifiers' output latches or the
-SAE latch. The case stands in ``signoff/pending`` under ``sweeps``. This is
-the specification's stretch supply, below its 0.95 V range.
+SAE latch. At sf, -20 C the same sweep read 264 of 512 bits wrong
+with a different pattern: 17 reads returned the word of the neighbouring
+address (a read of word 1 returned word 0's 5555), which points at the
+address path, A0 first, rather than at the sense amplifiers. Both cases
+stand in ``signoff/pending`` under ``sweeps``. This is the specification's
+stretch supply, below its 0.95 V range, and the 0.95 V sweep passes at
+both corners.

@@ -56,6 +56,14 @@ alone. All are schematic runs.
      - ``reltol=1e-4``, 100 ps step (second CI run of 2026-12-25)
      - t_access 2.44 ns at ss, 85 C, 0.7% above the reference
      - 7,286
+   * - access, ss, 1.08 V, -20 and 85 C (commit 5967d51)
+     - ``reltol=1e-5 cshunt=1e-17``, 50 ps step (reference)
+     - t_access 2.434 and 2.465 ns
+     - 16,738 and 15,789
+   * - the same
+     - ``reltol=1e-4``, 100 ps step (CI run below)
+     - t_access 2.441 and 2.476 ns, 0.3% and 0.5% above the reference
+     - 7,705 and 7,351
    * - access, tt, 1.08 V, -20 C (the signoff notes)
      - ``reltol=1e-3 cshunt=1e-17`` against ``1e-4``
      - t_access 1.918 against 1.864 ns (2.9%), gap 205 against 224 ps
@@ -82,8 +90,8 @@ alone. All are schematic runs.
      - 0 errors in both; split 669.5 mV and gap 350.1 ps at ``3e-4``
      - 55,923 against 46,873
 
-The access bench keeps ``reltol=1e-4``, which lies within 1% of the
-reference, because ``1e-3`` moved its access time by 2.9%, more than the
+The access bench keeps ``reltol=1e-4``, which lies within 0.7% of the
+reference on both circuits, because ``1e-3`` moved its access time by 2.9%, more than the
 2% that a row of the specification and the model can take. On the
 functional benches ``3e-4`` moves the split and the WL to precharge gap by
 under 1%, against margins of 383 mV over the 400 mV split row and
