@@ -772,13 +772,13 @@ time.
      - -548
      - 306
    * - fs, 85 C
-     - not finished
-     -
-     -
+     - 0
+     - 783
+     - 380
 
 The runs marked stopped ended with "timestep too small". A copy of the fs
-run at 0.95 V with ``reltol=1e-4`` and the run at fs and 0.85 V were still
-running when this record was closed and have no result. At ss and 0.85 V
+run at 0.95 V with ``reltol=1e-4`` was still running when this record was
+closed and has no result. At ss and 0.85 V
 every read returns 0 and SAE fires on the last write of each pattern; at sf
 reads return the neighbouring word. The design notes hold what is known of
 both. The first pass, at
