@@ -27,15 +27,14 @@ KEEPER = "@n.xdut.xarr.xsw{column}.xmpk.nsg13_lv_pmos[ids]"
 # step limit: the access bench times edges; at 1 ns the checkerboard at sf,
 # 1.08 V stopped with 'timestep too small' while VDDP rose, so the others
 # take 200 ps
-MAX_STEP = {"checkerboard": "200p", "access": "100p", "wake": "200p", "active": "200p", "sleep": "200p",
-            "sleep_high": "200p"}
+MAX_STEP = {"access": "100p"}
+STEP = "200p"
 
 # tolerance: at 1e-3 the sense amplifiers' output latches stopped the runs even
 # with the node shunt; the access bench times edges and keeps 1e-4, which is
 # within 1% of a 1e-5 reference
 LOOSE = "reltol=3e-4 cshunt=1e-17"
-OPTIONS = {"checkerboard": LOOSE, "access": "reltol=1e-4", "wake": LOOSE, "active": LOOSE, "sleep": LOOSE,
-           "sleep_high": LOOSE}
+OPTIONS = {"access": "reltol=1e-4"}
 
 # pins whose current the sleep_high bench measures through its sense sources
 PINS = ["clk", "sleep", "reset_n", "en", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
@@ -200,10 +199,10 @@ def deck(name):
         ".csparam supply = {vdd}",
         "* KLU takes half the time of the default solver here; without the node shunt",
         "* gear stopped with 'timestep too small' at any tolerance looser than 1e-4",
-        f".options klu method=gear {OPTIONS[name]}",
+        f".options klu method=gear {OPTIONS.get(name, LOOSE)}",
         ".control",
         *[f"save {' '.join(saved[i:i + 8])}" for i in range(0, len(saved), 8)],
-        f"tran 20p $&tstop 0 {MAX_STEP[name]}",
+        f"tran 20p $&tstop 0 {MAX_STEP.get(name, STEP)}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata macro.dat " + " ".join(saved),
