@@ -19,6 +19,7 @@ xmfn1 MFN M2 VSS VSS sg13_lv_nmos w=0.15u l=0.20u
 
 * slave, a clocked inverter open while CK is high
 * inverting like the master, so Q keeps the polarity of D
+* stacked devices sized as the master's, to drive the output stage and keeper
 xssp SSP M2 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u
 xscp S1 CKB SSP VDDP sg13_lv_pmos w=0.60u l=0.13u
 xscn S1 CK SSN VSS sg13_lv_nmos w=0.40u l=0.13u
