@@ -13,10 +13,9 @@ netlists:
 benches:
 	$(PYTHON) bench/gen_macro.py build/gen/bench
 
-# the drawn core, and the array netlist that its LVS holds it to
+# the drawn core: bitcell, collapse switch and array, extracted by signoff in both configurations
 layout:
 	$(PYTHON) layout/arbos_layout.py build/gds
-	$(PYTHON) netlist/gen_array.py --drawn build/gen/arbos_array_drawn.sp
 
 # rewrite the committed copies after changing a generator
 generate:

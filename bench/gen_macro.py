@@ -22,7 +22,11 @@ INPUT_SETTLE = "0.3n"
 SOURCE_EDGE = "100p"
 Q_WIRE_FF = 5
 
-KEEPER = "@n.xdut.xarr.xsw{column}.xmpk.nsg13_lv_pmos[ids]"
+TOP = Path(__file__).resolve().parent.parent / "netlist" / "arbos_top.sp"
+
+# cells whose node q the decks save, to show that every .ic preset reached the array:
+# one in each row and each column
+PRESET_CHECK = [(r, r) for r in range(WORDS)]
 
 # step limit: the access bench times edges; at 1 ns the checkerboard at sf,
 # 1.08 V stopped with 'timestep too small' while VDDP rose, so the others
@@ -105,6 +109,25 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
+def instances():
+    """arbos_top's instance lines with its ports and inner nets as deck nets.
+
+    The deck holds the periphery and the array as two cells of its own, so that the
+    extracted array takes the place of arbos_array and its nodes are reached from the deck.
+    """
+    lines = TOP.read_text().splitlines()
+    ports = next(line for line in lines if line.startswith(".subckt")).split()[2:]
+    rename = {port: port.lower() for port in ports}
+    rename["VSS"] = "0"
+    out = []
+    for line in lines:
+        if line.startswith("x"):
+            words = line.split()
+            nets = [rename.get(net, net.lower()) for net in words[1:-1]]
+            out.append(wrap(" ".join([words[0], *nets, words[-1]])))
+    return out
+
+
 def deck(name):
     seq = SEQUENCES[name]()
     cycles = seq.cycles
@@ -126,8 +149,7 @@ def deck(name):
     lines = [
         f"{name}: {TITLES[name]}",
         "* typed out by bench/gen_macro.py from bench/sequences.py; edit those, not this deck",
-        ".include netlist/arbos_array.sp",
-        ".include netlist/arbos_top.sp",
+        ".include netlist/arbos_periph.sp",
         ".param tp = {period_ns*1n}",
         "",
         "* supplies, the bench drivers have their own",
@@ -160,10 +182,8 @@ def deck(name):
         lines.append(f"xlq{bit} qload{bit} q{bit} vdd 0 sg13g2_inv_1")
         lines.append(f"xwq{bit} q{bit} 0 cparasitic c={Q_WIRE_FF}f")
     lines.append("")
-    data_pins = " ".join(f"d{b}" for b in range(BITS))
-    q_pins = " ".join(f"q{b}" for b in range(BITS))
-    lines.append(wrap(f"xdut vdd 0 vddseq clk en we a0 a1 a2 a3 {data_pins} {q_pins} "
-                      "sleep reset_n ready arbos_top"))
+    lines.append("* the macro as arbos_top joins it: periphery and cell array")
+    lines += instances()
     lines.append("")
 
     lines.append("* stored pattern and starting state")
@@ -171,9 +191,9 @@ def deck(name):
         word = seq.cells[row]
         for column in range(BITS):
             bit = (word >> column) & 1
-            cell = f"xdut.xarr.xc{row}_{column}"
+            cell = f"xarr.xc{row}_{column}"
             lines.append(f".ic v({cell}.q)={level(bit)} v({cell}.qb)={level(1 - bit)}")
-    lines.append(".ic " + " ".join(f"v(xdut.xarr.vddc{c})={{vdd}}" for c in range(BITS)))
+    lines.append(".ic " + " ".join(f"v(xarr.vddc{c})={{vdd}}" for c in range(BITS)))
     if seq.vddp_start == "off":
         lines.append(".ic v(xdut.vddp)=0")
     lines.append("")
@@ -181,17 +201,15 @@ def deck(name):
     saved = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
     if name in ("checkerboard", "access", "wake", "active"):
         saved += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
-        saved += [f"v(xdut.wl{r})" for r in range(WORDS)]
-        saved += [f"v(xdut.bl{c})" for c in range(BITS)]
-        saved += [f"v(xdut.blb{c})" for c in range(BITS)]
+        saved += [f"v(wl{r})" for r in range(WORDS)]
+        saved += [f"v(bl{c})" for c in range(BITS)]
+        saved += [f"v(blb{c})" for c in range(BITS)]
     if name == "wake":
         saved += ["v(xdut.iso)"]
     if seq.pin_current:
         saved += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
     saved += ["i(vdd)", "i(vseq)"]
-    if name == "active":
-        # keeper current of every collapse switch, read from the device itself
-        saved += [KEEPER.format(column=c) for c in range(BITS)]
+    saved += [f"v(xarr.xc{r}_{c}.q)" for r, c in PRESET_CHECK]
 
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [

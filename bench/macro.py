@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model.access import access_time, crossings, read_wrdata  # noqa: E402
-from gen_macro import KEEPER, PINS  # noqa: E402
+from gen_macro import PINS, PRESET_CHECK  # noqa: E402
 from sequences import BITS, SEQUENCES, WORDS  # noqa: E402
 
 SAMPLE_BEFORE_EDGE = 0.1e-9
@@ -48,6 +48,21 @@ def read_supply(folder):
     return float(text[0])
 
 
+def preset_columns(path):
+    """The column of each checked cell's node q: xarr.xcR_C.q on the schematic array,
+    xarr.xcR_C_q once signoff has put the extracted array in its place."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    header = lines[0].split() if lines else []
+    columns = {}
+    for row, column in PRESET_CHECK:
+        names = [f"v(xarr.xc{row}_{column}.q)", f"v(xarr.xc{row}_{column}_q)"]
+        found = [name for name in names if name in header]
+        if len(found) != 1:
+            raise ValueError(f"{path}: no single column for cell {row},{column} (looked for {' or '.join(names)})")
+        columns[(row, column)] = found[0]
+    return columns
+
+
 class Run:
     def __init__(self, bench):
         folder = run_folder()
@@ -58,19 +73,28 @@ class Run:
         names += ["i(vdd)", "i(vseq)"]
         if bench not in ("sleep", "sleep_high"):
             names += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
-            names += [f"v(xdut.wl{r})" for r in range(WORDS)]
-            names += [f"v(xdut.bl{c})" for c in range(BITS)]
-            names += [f"v(xdut.blb{c})" for c in range(BITS)]
+            names += [f"v(wl{r})" for r in range(WORDS)]
+            names += [f"v(bl{c})" for c in range(BITS)]
+            names += [f"v(blb{c})" for c in range(BITS)]
         if bench == "wake":
             names += ["v(xdut.iso)"]
         if bench == "sleep_high":
             names += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
-        if bench == "active":
-            names += [KEEPER.format(column=c) for c in range(BITS)]
-        self.wave = read_wrdata(folder / "macro.dat", names)
+        presets = preset_columns(folder / "macro.dat")
+        self.wave = read_wrdata(folder / "macro.dat", names + list(presets.values()))
         self.time = self.wave["time"]
         if self.time[-1] < (len(self.seq.cycles) + 0.1) * self.tp:
             raise ValueError(f"the transient stopped at {self.time[-1]:.4g} s, before the sequence ended")
+        self.check_presets(presets)
+
+    # a preset that did not reach its cell leaves the cell where the operating point put it
+    def check_presets(self, presets):
+        for (row, column), name in presets.items():
+            stored = (self.seq.cells[row] >> column) & 1
+            start = float(self.wave[name][0])
+            if abs(start - stored * self.vdd) > 0.1 * self.vdd:
+                raise ValueError(f"cell {row},{column} starts at {start:.3f} V, not at its preset "
+                                 f"{stored * self.vdd:.3f} V: the deck's .ic did not reach the array")
 
     def edge(self, k):
         return (k + 0.5) * self.tp
@@ -136,7 +160,7 @@ class Run:
             if len(fired) == 0:
                 return -math.inf
             for bit in range(BITS):
-                split = self.at(f"v(xdut.bl{bit})", fired[0]) - self.at(f"v(xdut.blb{bit})", fired[0])
+                split = self.at(f"v(bl{bit})", fired[0]) - self.at(f"v(blb{bit})", fired[0])
                 if not (cycle.expect >> bit) & 1:
                     split = -split
                 smallest = min(smallest, 1e3 * split)
@@ -144,7 +168,7 @@ class Run:
 
     # time between precharge off and the word line, on both edges of each access
     def min_overlap_ps(self):
-        word_lines = np.max([self.wave[f"v(xdut.wl{r})"] for r in range(WORDS)], axis=0)
+        word_lines = np.max([self.wave[f"v(wl{r})"] for r in range(WORDS)], axis=0)
         pre_n = self.wave["v(xdut.pre_n)"]
         smallest = math.inf
         for k, cycle in enumerate(self.seq.cycles):
@@ -295,9 +319,8 @@ def main(argv):
         figures["i_active_ua"] = run.mean_current_ua(["i(vdd)", "i(vseq)"], start, stop)
         figures["i_vdd_ua"] = run.mean_current_ua(["i(vdd)"], start, stop)
         figures["i_vddseq_ua"] = run.mean_current_ua(["i(vseq)"], start, stop)
-        # the keeper conducts from VDD only while its column is collapsed
-        keepers = [KEEPER.format(column=c) for c in range(BITS)]
-        figures["i_keeper_ua"] = -run.mean_current_ua(keepers, start, stop)
+        # the keepers' share of i_vdd was itemised on the schematic array only: extraction
+        # renumbers the devices, so no probe reaches a keeper in the extracted array
     if bench in ("sleep", "sleep_high"):
         stop = run.time[-1]
         figures["i_sleep_ua"] = run.mean_current_ua(["i(vdd)"], stop - 5 * run.tp, stop)

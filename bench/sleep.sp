@@ -1,7 +1,6 @@
 sleep: sleep current with the pattern stored and the clock stopped
 * typed out by bench/gen_macro.py from bench/sequences.py; edit those, not this deck
-.include netlist/arbos_array.sp
-.include netlist/arbos_top.sp
+.include netlist/arbos_periph.sp
 .param tp = {period_ns*1n}
 
 * supplies, the bench drivers have their own
@@ -99,267 +98,274 @@ xwq14 q14 0 cparasitic c=5f
 xlq15 qload15 q15 vdd 0 sg13g2_inv_1
 xwq15 q15 0 cparasitic c=5f
 
+* the macro as arbos_top joins it: periphery and cell array
 xdut vdd 0 vddseq clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1
-+ q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep reset_n ready arbos_top
++ q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep reset_n ready bl0 bl1 bl2 bl3 bl4 bl5 bl6
++ bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10
++ blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
++ wl15 wa wa_n arbos_periph
+xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8
++ wl9 wl10 wl11 wl12 wl13 wl14 wl15 wa wa_n vdd 0 arbos_array
 
 * stored pattern and starting state
-.ic v(xdut.xarr.xc0_0.q)=0 v(xdut.xarr.xc0_0.qb)={vdd}
-.ic v(xdut.xarr.xc0_1.q)=0 v(xdut.xarr.xc0_1.qb)={vdd}
-.ic v(xdut.xarr.xc0_2.q)=0 v(xdut.xarr.xc0_2.qb)={vdd}
-.ic v(xdut.xarr.xc0_3.q)=0 v(xdut.xarr.xc0_3.qb)={vdd}
-.ic v(xdut.xarr.xc0_4.q)={vdd} v(xdut.xarr.xc0_4.qb)=0
-.ic v(xdut.xarr.xc0_5.q)={vdd} v(xdut.xarr.xc0_5.qb)=0
-.ic v(xdut.xarr.xc0_6.q)={vdd} v(xdut.xarr.xc0_6.qb)=0
-.ic v(xdut.xarr.xc0_7.q)={vdd} v(xdut.xarr.xc0_7.qb)=0
-.ic v(xdut.xarr.xc0_8.q)=0 v(xdut.xarr.xc0_8.qb)={vdd}
-.ic v(xdut.xarr.xc0_9.q)=0 v(xdut.xarr.xc0_9.qb)={vdd}
-.ic v(xdut.xarr.xc0_10.q)=0 v(xdut.xarr.xc0_10.qb)={vdd}
-.ic v(xdut.xarr.xc0_11.q)=0 v(xdut.xarr.xc0_11.qb)={vdd}
-.ic v(xdut.xarr.xc0_12.q)={vdd} v(xdut.xarr.xc0_12.qb)=0
-.ic v(xdut.xarr.xc0_13.q)={vdd} v(xdut.xarr.xc0_13.qb)=0
-.ic v(xdut.xarr.xc0_14.q)={vdd} v(xdut.xarr.xc0_14.qb)=0
-.ic v(xdut.xarr.xc0_15.q)={vdd} v(xdut.xarr.xc0_15.qb)=0
-.ic v(xdut.xarr.xc1_0.q)={vdd} v(xdut.xarr.xc1_0.qb)=0
-.ic v(xdut.xarr.xc1_1.q)=0 v(xdut.xarr.xc1_1.qb)={vdd}
-.ic v(xdut.xarr.xc1_2.q)=0 v(xdut.xarr.xc1_2.qb)={vdd}
-.ic v(xdut.xarr.xc1_3.q)=0 v(xdut.xarr.xc1_3.qb)={vdd}
-.ic v(xdut.xarr.xc1_4.q)=0 v(xdut.xarr.xc1_4.qb)={vdd}
-.ic v(xdut.xarr.xc1_5.q)={vdd} v(xdut.xarr.xc1_5.qb)=0
-.ic v(xdut.xarr.xc1_6.q)={vdd} v(xdut.xarr.xc1_6.qb)=0
-.ic v(xdut.xarr.xc1_7.q)={vdd} v(xdut.xarr.xc1_7.qb)=0
-.ic v(xdut.xarr.xc1_8.q)={vdd} v(xdut.xarr.xc1_8.qb)=0
-.ic v(xdut.xarr.xc1_9.q)=0 v(xdut.xarr.xc1_9.qb)={vdd}
-.ic v(xdut.xarr.xc1_10.q)=0 v(xdut.xarr.xc1_10.qb)={vdd}
-.ic v(xdut.xarr.xc1_11.q)=0 v(xdut.xarr.xc1_11.qb)={vdd}
-.ic v(xdut.xarr.xc1_12.q)=0 v(xdut.xarr.xc1_12.qb)={vdd}
-.ic v(xdut.xarr.xc1_13.q)={vdd} v(xdut.xarr.xc1_13.qb)=0
-.ic v(xdut.xarr.xc1_14.q)={vdd} v(xdut.xarr.xc1_14.qb)=0
-.ic v(xdut.xarr.xc1_15.q)={vdd} v(xdut.xarr.xc1_15.qb)=0
-.ic v(xdut.xarr.xc2_0.q)=0 v(xdut.xarr.xc2_0.qb)={vdd}
-.ic v(xdut.xarr.xc2_1.q)={vdd} v(xdut.xarr.xc2_1.qb)=0
-.ic v(xdut.xarr.xc2_2.q)=0 v(xdut.xarr.xc2_2.qb)={vdd}
-.ic v(xdut.xarr.xc2_3.q)=0 v(xdut.xarr.xc2_3.qb)={vdd}
-.ic v(xdut.xarr.xc2_4.q)={vdd} v(xdut.xarr.xc2_4.qb)=0
-.ic v(xdut.xarr.xc2_5.q)=0 v(xdut.xarr.xc2_5.qb)={vdd}
-.ic v(xdut.xarr.xc2_6.q)={vdd} v(xdut.xarr.xc2_6.qb)=0
-.ic v(xdut.xarr.xc2_7.q)={vdd} v(xdut.xarr.xc2_7.qb)=0
-.ic v(xdut.xarr.xc2_8.q)=0 v(xdut.xarr.xc2_8.qb)={vdd}
-.ic v(xdut.xarr.xc2_9.q)={vdd} v(xdut.xarr.xc2_9.qb)=0
-.ic v(xdut.xarr.xc2_10.q)=0 v(xdut.xarr.xc2_10.qb)={vdd}
-.ic v(xdut.xarr.xc2_11.q)=0 v(xdut.xarr.xc2_11.qb)={vdd}
-.ic v(xdut.xarr.xc2_12.q)={vdd} v(xdut.xarr.xc2_12.qb)=0
-.ic v(xdut.xarr.xc2_13.q)=0 v(xdut.xarr.xc2_13.qb)={vdd}
-.ic v(xdut.xarr.xc2_14.q)={vdd} v(xdut.xarr.xc2_14.qb)=0
-.ic v(xdut.xarr.xc2_15.q)={vdd} v(xdut.xarr.xc2_15.qb)=0
-.ic v(xdut.xarr.xc3_0.q)={vdd} v(xdut.xarr.xc3_0.qb)=0
-.ic v(xdut.xarr.xc3_1.q)={vdd} v(xdut.xarr.xc3_1.qb)=0
-.ic v(xdut.xarr.xc3_2.q)=0 v(xdut.xarr.xc3_2.qb)={vdd}
-.ic v(xdut.xarr.xc3_3.q)=0 v(xdut.xarr.xc3_3.qb)={vdd}
-.ic v(xdut.xarr.xc3_4.q)=0 v(xdut.xarr.xc3_4.qb)={vdd}
-.ic v(xdut.xarr.xc3_5.q)=0 v(xdut.xarr.xc3_5.qb)={vdd}
-.ic v(xdut.xarr.xc3_6.q)={vdd} v(xdut.xarr.xc3_6.qb)=0
-.ic v(xdut.xarr.xc3_7.q)={vdd} v(xdut.xarr.xc3_7.qb)=0
-.ic v(xdut.xarr.xc3_8.q)={vdd} v(xdut.xarr.xc3_8.qb)=0
-.ic v(xdut.xarr.xc3_9.q)={vdd} v(xdut.xarr.xc3_9.qb)=0
-.ic v(xdut.xarr.xc3_10.q)=0 v(xdut.xarr.xc3_10.qb)={vdd}
-.ic v(xdut.xarr.xc3_11.q)=0 v(xdut.xarr.xc3_11.qb)={vdd}
-.ic v(xdut.xarr.xc3_12.q)=0 v(xdut.xarr.xc3_12.qb)={vdd}
-.ic v(xdut.xarr.xc3_13.q)=0 v(xdut.xarr.xc3_13.qb)={vdd}
-.ic v(xdut.xarr.xc3_14.q)={vdd} v(xdut.xarr.xc3_14.qb)=0
-.ic v(xdut.xarr.xc3_15.q)={vdd} v(xdut.xarr.xc3_15.qb)=0
-.ic v(xdut.xarr.xc4_0.q)=0 v(xdut.xarr.xc4_0.qb)={vdd}
-.ic v(xdut.xarr.xc4_1.q)=0 v(xdut.xarr.xc4_1.qb)={vdd}
-.ic v(xdut.xarr.xc4_2.q)={vdd} v(xdut.xarr.xc4_2.qb)=0
-.ic v(xdut.xarr.xc4_3.q)=0 v(xdut.xarr.xc4_3.qb)={vdd}
-.ic v(xdut.xarr.xc4_4.q)={vdd} v(xdut.xarr.xc4_4.qb)=0
-.ic v(xdut.xarr.xc4_5.q)={vdd} v(xdut.xarr.xc4_5.qb)=0
-.ic v(xdut.xarr.xc4_6.q)=0 v(xdut.xarr.xc4_6.qb)={vdd}
-.ic v(xdut.xarr.xc4_7.q)={vdd} v(xdut.xarr.xc4_7.qb)=0
-.ic v(xdut.xarr.xc4_8.q)=0 v(xdut.xarr.xc4_8.qb)={vdd}
-.ic v(xdut.xarr.xc4_9.q)=0 v(xdut.xarr.xc4_9.qb)={vdd}
-.ic v(xdut.xarr.xc4_10.q)={vdd} v(xdut.xarr.xc4_10.qb)=0
-.ic v(xdut.xarr.xc4_11.q)=0 v(xdut.xarr.xc4_11.qb)={vdd}
-.ic v(xdut.xarr.xc4_12.q)={vdd} v(xdut.xarr.xc4_12.qb)=0
-.ic v(xdut.xarr.xc4_13.q)={vdd} v(xdut.xarr.xc4_13.qb)=0
-.ic v(xdut.xarr.xc4_14.q)=0 v(xdut.xarr.xc4_14.qb)={vdd}
-.ic v(xdut.xarr.xc4_15.q)={vdd} v(xdut.xarr.xc4_15.qb)=0
-.ic v(xdut.xarr.xc5_0.q)={vdd} v(xdut.xarr.xc5_0.qb)=0
-.ic v(xdut.xarr.xc5_1.q)=0 v(xdut.xarr.xc5_1.qb)={vdd}
-.ic v(xdut.xarr.xc5_2.q)={vdd} v(xdut.xarr.xc5_2.qb)=0
-.ic v(xdut.xarr.xc5_3.q)=0 v(xdut.xarr.xc5_3.qb)={vdd}
-.ic v(xdut.xarr.xc5_4.q)=0 v(xdut.xarr.xc5_4.qb)={vdd}
-.ic v(xdut.xarr.xc5_5.q)={vdd} v(xdut.xarr.xc5_5.qb)=0
-.ic v(xdut.xarr.xc5_6.q)=0 v(xdut.xarr.xc5_6.qb)={vdd}
-.ic v(xdut.xarr.xc5_7.q)={vdd} v(xdut.xarr.xc5_7.qb)=0
-.ic v(xdut.xarr.xc5_8.q)={vdd} v(xdut.xarr.xc5_8.qb)=0
-.ic v(xdut.xarr.xc5_9.q)=0 v(xdut.xarr.xc5_9.qb)={vdd}
-.ic v(xdut.xarr.xc5_10.q)={vdd} v(xdut.xarr.xc5_10.qb)=0
-.ic v(xdut.xarr.xc5_11.q)=0 v(xdut.xarr.xc5_11.qb)={vdd}
-.ic v(xdut.xarr.xc5_12.q)=0 v(xdut.xarr.xc5_12.qb)={vdd}
-.ic v(xdut.xarr.xc5_13.q)={vdd} v(xdut.xarr.xc5_13.qb)=0
-.ic v(xdut.xarr.xc5_14.q)=0 v(xdut.xarr.xc5_14.qb)={vdd}
-.ic v(xdut.xarr.xc5_15.q)={vdd} v(xdut.xarr.xc5_15.qb)=0
-.ic v(xdut.xarr.xc6_0.q)=0 v(xdut.xarr.xc6_0.qb)={vdd}
-.ic v(xdut.xarr.xc6_1.q)={vdd} v(xdut.xarr.xc6_1.qb)=0
-.ic v(xdut.xarr.xc6_2.q)={vdd} v(xdut.xarr.xc6_2.qb)=0
-.ic v(xdut.xarr.xc6_3.q)=0 v(xdut.xarr.xc6_3.qb)={vdd}
-.ic v(xdut.xarr.xc6_4.q)={vdd} v(xdut.xarr.xc6_4.qb)=0
-.ic v(xdut.xarr.xc6_5.q)=0 v(xdut.xarr.xc6_5.qb)={vdd}
-.ic v(xdut.xarr.xc6_6.q)=0 v(xdut.xarr.xc6_6.qb)={vdd}
-.ic v(xdut.xarr.xc6_7.q)={vdd} v(xdut.xarr.xc6_7.qb)=0
-.ic v(xdut.xarr.xc6_8.q)=0 v(xdut.xarr.xc6_8.qb)={vdd}
-.ic v(xdut.xarr.xc6_9.q)={vdd} v(xdut.xarr.xc6_9.qb)=0
-.ic v(xdut.xarr.xc6_10.q)={vdd} v(xdut.xarr.xc6_10.qb)=0
-.ic v(xdut.xarr.xc6_11.q)=0 v(xdut.xarr.xc6_11.qb)={vdd}
-.ic v(xdut.xarr.xc6_12.q)={vdd} v(xdut.xarr.xc6_12.qb)=0
-.ic v(xdut.xarr.xc6_13.q)=0 v(xdut.xarr.xc6_13.qb)={vdd}
-.ic v(xdut.xarr.xc6_14.q)=0 v(xdut.xarr.xc6_14.qb)={vdd}
-.ic v(xdut.xarr.xc6_15.q)={vdd} v(xdut.xarr.xc6_15.qb)=0
-.ic v(xdut.xarr.xc7_0.q)={vdd} v(xdut.xarr.xc7_0.qb)=0
-.ic v(xdut.xarr.xc7_1.q)={vdd} v(xdut.xarr.xc7_1.qb)=0
-.ic v(xdut.xarr.xc7_2.q)={vdd} v(xdut.xarr.xc7_2.qb)=0
-.ic v(xdut.xarr.xc7_3.q)=0 v(xdut.xarr.xc7_3.qb)={vdd}
-.ic v(xdut.xarr.xc7_4.q)=0 v(xdut.xarr.xc7_4.qb)={vdd}
-.ic v(xdut.xarr.xc7_5.q)=0 v(xdut.xarr.xc7_5.qb)={vdd}
-.ic v(xdut.xarr.xc7_6.q)=0 v(xdut.xarr.xc7_6.qb)={vdd}
-.ic v(xdut.xarr.xc7_7.q)={vdd} v(xdut.xarr.xc7_7.qb)=0
-.ic v(xdut.xarr.xc7_8.q)={vdd} v(xdut.xarr.xc7_8.qb)=0
-.ic v(xdut.xarr.xc7_9.q)={vdd} v(xdut.xarr.xc7_9.qb)=0
-.ic v(xdut.xarr.xc7_10.q)={vdd} v(xdut.xarr.xc7_10.qb)=0
-.ic v(xdut.xarr.xc7_11.q)=0 v(xdut.xarr.xc7_11.qb)={vdd}
-.ic v(xdut.xarr.xc7_12.q)=0 v(xdut.xarr.xc7_12.qb)={vdd}
-.ic v(xdut.xarr.xc7_13.q)=0 v(xdut.xarr.xc7_13.qb)={vdd}
-.ic v(xdut.xarr.xc7_14.q)=0 v(xdut.xarr.xc7_14.qb)={vdd}
-.ic v(xdut.xarr.xc7_15.q)={vdd} v(xdut.xarr.xc7_15.qb)=0
-.ic v(xdut.xarr.xc8_0.q)=0 v(xdut.xarr.xc8_0.qb)={vdd}
-.ic v(xdut.xarr.xc8_1.q)=0 v(xdut.xarr.xc8_1.qb)={vdd}
-.ic v(xdut.xarr.xc8_2.q)=0 v(xdut.xarr.xc8_2.qb)={vdd}
-.ic v(xdut.xarr.xc8_3.q)={vdd} v(xdut.xarr.xc8_3.qb)=0
-.ic v(xdut.xarr.xc8_4.q)={vdd} v(xdut.xarr.xc8_4.qb)=0
-.ic v(xdut.xarr.xc8_5.q)={vdd} v(xdut.xarr.xc8_5.qb)=0
-.ic v(xdut.xarr.xc8_6.q)={vdd} v(xdut.xarr.xc8_6.qb)=0
-.ic v(xdut.xarr.xc8_7.q)=0 v(xdut.xarr.xc8_7.qb)={vdd}
-.ic v(xdut.xarr.xc8_8.q)=0 v(xdut.xarr.xc8_8.qb)={vdd}
-.ic v(xdut.xarr.xc8_9.q)=0 v(xdut.xarr.xc8_9.qb)={vdd}
-.ic v(xdut.xarr.xc8_10.q)=0 v(xdut.xarr.xc8_10.qb)={vdd}
-.ic v(xdut.xarr.xc8_11.q)={vdd} v(xdut.xarr.xc8_11.qb)=0
-.ic v(xdut.xarr.xc8_12.q)={vdd} v(xdut.xarr.xc8_12.qb)=0
-.ic v(xdut.xarr.xc8_13.q)={vdd} v(xdut.xarr.xc8_13.qb)=0
-.ic v(xdut.xarr.xc8_14.q)={vdd} v(xdut.xarr.xc8_14.qb)=0
-.ic v(xdut.xarr.xc8_15.q)=0 v(xdut.xarr.xc8_15.qb)={vdd}
-.ic v(xdut.xarr.xc9_0.q)={vdd} v(xdut.xarr.xc9_0.qb)=0
-.ic v(xdut.xarr.xc9_1.q)=0 v(xdut.xarr.xc9_1.qb)={vdd}
-.ic v(xdut.xarr.xc9_2.q)=0 v(xdut.xarr.xc9_2.qb)={vdd}
-.ic v(xdut.xarr.xc9_3.q)={vdd} v(xdut.xarr.xc9_3.qb)=0
-.ic v(xdut.xarr.xc9_4.q)=0 v(xdut.xarr.xc9_4.qb)={vdd}
-.ic v(xdut.xarr.xc9_5.q)={vdd} v(xdut.xarr.xc9_5.qb)=0
-.ic v(xdut.xarr.xc9_6.q)={vdd} v(xdut.xarr.xc9_6.qb)=0
-.ic v(xdut.xarr.xc9_7.q)=0 v(xdut.xarr.xc9_7.qb)={vdd}
-.ic v(xdut.xarr.xc9_8.q)={vdd} v(xdut.xarr.xc9_8.qb)=0
-.ic v(xdut.xarr.xc9_9.q)=0 v(xdut.xarr.xc9_9.qb)={vdd}
-.ic v(xdut.xarr.xc9_10.q)=0 v(xdut.xarr.xc9_10.qb)={vdd}
-.ic v(xdut.xarr.xc9_11.q)={vdd} v(xdut.xarr.xc9_11.qb)=0
-.ic v(xdut.xarr.xc9_12.q)=0 v(xdut.xarr.xc9_12.qb)={vdd}
-.ic v(xdut.xarr.xc9_13.q)={vdd} v(xdut.xarr.xc9_13.qb)=0
-.ic v(xdut.xarr.xc9_14.q)={vdd} v(xdut.xarr.xc9_14.qb)=0
-.ic v(xdut.xarr.xc9_15.q)=0 v(xdut.xarr.xc9_15.qb)={vdd}
-.ic v(xdut.xarr.xc10_0.q)=0 v(xdut.xarr.xc10_0.qb)={vdd}
-.ic v(xdut.xarr.xc10_1.q)={vdd} v(xdut.xarr.xc10_1.qb)=0
-.ic v(xdut.xarr.xc10_2.q)=0 v(xdut.xarr.xc10_2.qb)={vdd}
-.ic v(xdut.xarr.xc10_3.q)={vdd} v(xdut.xarr.xc10_3.qb)=0
-.ic v(xdut.xarr.xc10_4.q)={vdd} v(xdut.xarr.xc10_4.qb)=0
-.ic v(xdut.xarr.xc10_5.q)=0 v(xdut.xarr.xc10_5.qb)={vdd}
-.ic v(xdut.xarr.xc10_6.q)={vdd} v(xdut.xarr.xc10_6.qb)=0
-.ic v(xdut.xarr.xc10_7.q)=0 v(xdut.xarr.xc10_7.qb)={vdd}
-.ic v(xdut.xarr.xc10_8.q)=0 v(xdut.xarr.xc10_8.qb)={vdd}
-.ic v(xdut.xarr.xc10_9.q)={vdd} v(xdut.xarr.xc10_9.qb)=0
-.ic v(xdut.xarr.xc10_10.q)=0 v(xdut.xarr.xc10_10.qb)={vdd}
-.ic v(xdut.xarr.xc10_11.q)={vdd} v(xdut.xarr.xc10_11.qb)=0
-.ic v(xdut.xarr.xc10_12.q)={vdd} v(xdut.xarr.xc10_12.qb)=0
-.ic v(xdut.xarr.xc10_13.q)=0 v(xdut.xarr.xc10_13.qb)={vdd}
-.ic v(xdut.xarr.xc10_14.q)={vdd} v(xdut.xarr.xc10_14.qb)=0
-.ic v(xdut.xarr.xc10_15.q)=0 v(xdut.xarr.xc10_15.qb)={vdd}
-.ic v(xdut.xarr.xc11_0.q)={vdd} v(xdut.xarr.xc11_0.qb)=0
-.ic v(xdut.xarr.xc11_1.q)={vdd} v(xdut.xarr.xc11_1.qb)=0
-.ic v(xdut.xarr.xc11_2.q)=0 v(xdut.xarr.xc11_2.qb)={vdd}
-.ic v(xdut.xarr.xc11_3.q)={vdd} v(xdut.xarr.xc11_3.qb)=0
-.ic v(xdut.xarr.xc11_4.q)=0 v(xdut.xarr.xc11_4.qb)={vdd}
-.ic v(xdut.xarr.xc11_5.q)=0 v(xdut.xarr.xc11_5.qb)={vdd}
-.ic v(xdut.xarr.xc11_6.q)={vdd} v(xdut.xarr.xc11_6.qb)=0
-.ic v(xdut.xarr.xc11_7.q)=0 v(xdut.xarr.xc11_7.qb)={vdd}
-.ic v(xdut.xarr.xc11_8.q)={vdd} v(xdut.xarr.xc11_8.qb)=0
-.ic v(xdut.xarr.xc11_9.q)={vdd} v(xdut.xarr.xc11_9.qb)=0
-.ic v(xdut.xarr.xc11_10.q)=0 v(xdut.xarr.xc11_10.qb)={vdd}
-.ic v(xdut.xarr.xc11_11.q)={vdd} v(xdut.xarr.xc11_11.qb)=0
-.ic v(xdut.xarr.xc11_12.q)=0 v(xdut.xarr.xc11_12.qb)={vdd}
-.ic v(xdut.xarr.xc11_13.q)=0 v(xdut.xarr.xc11_13.qb)={vdd}
-.ic v(xdut.xarr.xc11_14.q)={vdd} v(xdut.xarr.xc11_14.qb)=0
-.ic v(xdut.xarr.xc11_15.q)=0 v(xdut.xarr.xc11_15.qb)={vdd}
-.ic v(xdut.xarr.xc12_0.q)=0 v(xdut.xarr.xc12_0.qb)={vdd}
-.ic v(xdut.xarr.xc12_1.q)=0 v(xdut.xarr.xc12_1.qb)={vdd}
-.ic v(xdut.xarr.xc12_2.q)={vdd} v(xdut.xarr.xc12_2.qb)=0
-.ic v(xdut.xarr.xc12_3.q)={vdd} v(xdut.xarr.xc12_3.qb)=0
-.ic v(xdut.xarr.xc12_4.q)={vdd} v(xdut.xarr.xc12_4.qb)=0
-.ic v(xdut.xarr.xc12_5.q)={vdd} v(xdut.xarr.xc12_5.qb)=0
-.ic v(xdut.xarr.xc12_6.q)=0 v(xdut.xarr.xc12_6.qb)={vdd}
-.ic v(xdut.xarr.xc12_7.q)=0 v(xdut.xarr.xc12_7.qb)={vdd}
-.ic v(xdut.xarr.xc12_8.q)=0 v(xdut.xarr.xc12_8.qb)={vdd}
-.ic v(xdut.xarr.xc12_9.q)=0 v(xdut.xarr.xc12_9.qb)={vdd}
-.ic v(xdut.xarr.xc12_10.q)={vdd} v(xdut.xarr.xc12_10.qb)=0
-.ic v(xdut.xarr.xc12_11.q)={vdd} v(xdut.xarr.xc12_11.qb)=0
-.ic v(xdut.xarr.xc12_12.q)={vdd} v(xdut.xarr.xc12_12.qb)=0
-.ic v(xdut.xarr.xc12_13.q)={vdd} v(xdut.xarr.xc12_13.qb)=0
-.ic v(xdut.xarr.xc12_14.q)=0 v(xdut.xarr.xc12_14.qb)={vdd}
-.ic v(xdut.xarr.xc12_15.q)=0 v(xdut.xarr.xc12_15.qb)={vdd}
-.ic v(xdut.xarr.xc13_0.q)={vdd} v(xdut.xarr.xc13_0.qb)=0
-.ic v(xdut.xarr.xc13_1.q)=0 v(xdut.xarr.xc13_1.qb)={vdd}
-.ic v(xdut.xarr.xc13_2.q)={vdd} v(xdut.xarr.xc13_2.qb)=0
-.ic v(xdut.xarr.xc13_3.q)={vdd} v(xdut.xarr.xc13_3.qb)=0
-.ic v(xdut.xarr.xc13_4.q)=0 v(xdut.xarr.xc13_4.qb)={vdd}
-.ic v(xdut.xarr.xc13_5.q)={vdd} v(xdut.xarr.xc13_5.qb)=0
-.ic v(xdut.xarr.xc13_6.q)=0 v(xdut.xarr.xc13_6.qb)={vdd}
-.ic v(xdut.xarr.xc13_7.q)=0 v(xdut.xarr.xc13_7.qb)={vdd}
-.ic v(xdut.xarr.xc13_8.q)={vdd} v(xdut.xarr.xc13_8.qb)=0
-.ic v(xdut.xarr.xc13_9.q)=0 v(xdut.xarr.xc13_9.qb)={vdd}
-.ic v(xdut.xarr.xc13_10.q)={vdd} v(xdut.xarr.xc13_10.qb)=0
-.ic v(xdut.xarr.xc13_11.q)={vdd} v(xdut.xarr.xc13_11.qb)=0
-.ic v(xdut.xarr.xc13_12.q)=0 v(xdut.xarr.xc13_12.qb)={vdd}
-.ic v(xdut.xarr.xc13_13.q)={vdd} v(xdut.xarr.xc13_13.qb)=0
-.ic v(xdut.xarr.xc13_14.q)=0 v(xdut.xarr.xc13_14.qb)={vdd}
-.ic v(xdut.xarr.xc13_15.q)=0 v(xdut.xarr.xc13_15.qb)={vdd}
-.ic v(xdut.xarr.xc14_0.q)=0 v(xdut.xarr.xc14_0.qb)={vdd}
-.ic v(xdut.xarr.xc14_1.q)={vdd} v(xdut.xarr.xc14_1.qb)=0
-.ic v(xdut.xarr.xc14_2.q)={vdd} v(xdut.xarr.xc14_2.qb)=0
-.ic v(xdut.xarr.xc14_3.q)={vdd} v(xdut.xarr.xc14_3.qb)=0
-.ic v(xdut.xarr.xc14_4.q)={vdd} v(xdut.xarr.xc14_4.qb)=0
-.ic v(xdut.xarr.xc14_5.q)=0 v(xdut.xarr.xc14_5.qb)={vdd}
-.ic v(xdut.xarr.xc14_6.q)=0 v(xdut.xarr.xc14_6.qb)={vdd}
-.ic v(xdut.xarr.xc14_7.q)=0 v(xdut.xarr.xc14_7.qb)={vdd}
-.ic v(xdut.xarr.xc14_8.q)=0 v(xdut.xarr.xc14_8.qb)={vdd}
-.ic v(xdut.xarr.xc14_9.q)={vdd} v(xdut.xarr.xc14_9.qb)=0
-.ic v(xdut.xarr.xc14_10.q)={vdd} v(xdut.xarr.xc14_10.qb)=0
-.ic v(xdut.xarr.xc14_11.q)={vdd} v(xdut.xarr.xc14_11.qb)=0
-.ic v(xdut.xarr.xc14_12.q)={vdd} v(xdut.xarr.xc14_12.qb)=0
-.ic v(xdut.xarr.xc14_13.q)=0 v(xdut.xarr.xc14_13.qb)={vdd}
-.ic v(xdut.xarr.xc14_14.q)=0 v(xdut.xarr.xc14_14.qb)={vdd}
-.ic v(xdut.xarr.xc14_15.q)=0 v(xdut.xarr.xc14_15.qb)={vdd}
-.ic v(xdut.xarr.xc15_0.q)={vdd} v(xdut.xarr.xc15_0.qb)=0
-.ic v(xdut.xarr.xc15_1.q)={vdd} v(xdut.xarr.xc15_1.qb)=0
-.ic v(xdut.xarr.xc15_2.q)={vdd} v(xdut.xarr.xc15_2.qb)=0
-.ic v(xdut.xarr.xc15_3.q)={vdd} v(xdut.xarr.xc15_3.qb)=0
-.ic v(xdut.xarr.xc15_4.q)=0 v(xdut.xarr.xc15_4.qb)={vdd}
-.ic v(xdut.xarr.xc15_5.q)=0 v(xdut.xarr.xc15_5.qb)={vdd}
-.ic v(xdut.xarr.xc15_6.q)=0 v(xdut.xarr.xc15_6.qb)={vdd}
-.ic v(xdut.xarr.xc15_7.q)=0 v(xdut.xarr.xc15_7.qb)={vdd}
-.ic v(xdut.xarr.xc15_8.q)={vdd} v(xdut.xarr.xc15_8.qb)=0
-.ic v(xdut.xarr.xc15_9.q)={vdd} v(xdut.xarr.xc15_9.qb)=0
-.ic v(xdut.xarr.xc15_10.q)={vdd} v(xdut.xarr.xc15_10.qb)=0
-.ic v(xdut.xarr.xc15_11.q)={vdd} v(xdut.xarr.xc15_11.qb)=0
-.ic v(xdut.xarr.xc15_12.q)=0 v(xdut.xarr.xc15_12.qb)={vdd}
-.ic v(xdut.xarr.xc15_13.q)=0 v(xdut.xarr.xc15_13.qb)={vdd}
-.ic v(xdut.xarr.xc15_14.q)=0 v(xdut.xarr.xc15_14.qb)={vdd}
-.ic v(xdut.xarr.xc15_15.q)=0 v(xdut.xarr.xc15_15.qb)={vdd}
-.ic v(xdut.xarr.vddc0)={vdd} v(xdut.xarr.vddc1)={vdd} v(xdut.xarr.vddc2)={vdd} v(xdut.xarr.vddc3)={vdd} v(xdut.xarr.vddc4)={vdd} v(xdut.xarr.vddc5)={vdd} v(xdut.xarr.vddc6)={vdd} v(xdut.xarr.vddc7)={vdd} v(xdut.xarr.vddc8)={vdd} v(xdut.xarr.vddc9)={vdd} v(xdut.xarr.vddc10)={vdd} v(xdut.xarr.vddc11)={vdd} v(xdut.xarr.vddc12)={vdd} v(xdut.xarr.vddc13)={vdd} v(xdut.xarr.vddc14)={vdd} v(xdut.xarr.vddc15)={vdd}
+.ic v(xarr.xc0_0.q)=0 v(xarr.xc0_0.qb)={vdd}
+.ic v(xarr.xc0_1.q)=0 v(xarr.xc0_1.qb)={vdd}
+.ic v(xarr.xc0_2.q)=0 v(xarr.xc0_2.qb)={vdd}
+.ic v(xarr.xc0_3.q)=0 v(xarr.xc0_3.qb)={vdd}
+.ic v(xarr.xc0_4.q)={vdd} v(xarr.xc0_4.qb)=0
+.ic v(xarr.xc0_5.q)={vdd} v(xarr.xc0_5.qb)=0
+.ic v(xarr.xc0_6.q)={vdd} v(xarr.xc0_6.qb)=0
+.ic v(xarr.xc0_7.q)={vdd} v(xarr.xc0_7.qb)=0
+.ic v(xarr.xc0_8.q)=0 v(xarr.xc0_8.qb)={vdd}
+.ic v(xarr.xc0_9.q)=0 v(xarr.xc0_9.qb)={vdd}
+.ic v(xarr.xc0_10.q)=0 v(xarr.xc0_10.qb)={vdd}
+.ic v(xarr.xc0_11.q)=0 v(xarr.xc0_11.qb)={vdd}
+.ic v(xarr.xc0_12.q)={vdd} v(xarr.xc0_12.qb)=0
+.ic v(xarr.xc0_13.q)={vdd} v(xarr.xc0_13.qb)=0
+.ic v(xarr.xc0_14.q)={vdd} v(xarr.xc0_14.qb)=0
+.ic v(xarr.xc0_15.q)={vdd} v(xarr.xc0_15.qb)=0
+.ic v(xarr.xc1_0.q)={vdd} v(xarr.xc1_0.qb)=0
+.ic v(xarr.xc1_1.q)=0 v(xarr.xc1_1.qb)={vdd}
+.ic v(xarr.xc1_2.q)=0 v(xarr.xc1_2.qb)={vdd}
+.ic v(xarr.xc1_3.q)=0 v(xarr.xc1_3.qb)={vdd}
+.ic v(xarr.xc1_4.q)=0 v(xarr.xc1_4.qb)={vdd}
+.ic v(xarr.xc1_5.q)={vdd} v(xarr.xc1_5.qb)=0
+.ic v(xarr.xc1_6.q)={vdd} v(xarr.xc1_6.qb)=0
+.ic v(xarr.xc1_7.q)={vdd} v(xarr.xc1_7.qb)=0
+.ic v(xarr.xc1_8.q)={vdd} v(xarr.xc1_8.qb)=0
+.ic v(xarr.xc1_9.q)=0 v(xarr.xc1_9.qb)={vdd}
+.ic v(xarr.xc1_10.q)=0 v(xarr.xc1_10.qb)={vdd}
+.ic v(xarr.xc1_11.q)=0 v(xarr.xc1_11.qb)={vdd}
+.ic v(xarr.xc1_12.q)=0 v(xarr.xc1_12.qb)={vdd}
+.ic v(xarr.xc1_13.q)={vdd} v(xarr.xc1_13.qb)=0
+.ic v(xarr.xc1_14.q)={vdd} v(xarr.xc1_14.qb)=0
+.ic v(xarr.xc1_15.q)={vdd} v(xarr.xc1_15.qb)=0
+.ic v(xarr.xc2_0.q)=0 v(xarr.xc2_0.qb)={vdd}
+.ic v(xarr.xc2_1.q)={vdd} v(xarr.xc2_1.qb)=0
+.ic v(xarr.xc2_2.q)=0 v(xarr.xc2_2.qb)={vdd}
+.ic v(xarr.xc2_3.q)=0 v(xarr.xc2_3.qb)={vdd}
+.ic v(xarr.xc2_4.q)={vdd} v(xarr.xc2_4.qb)=0
+.ic v(xarr.xc2_5.q)=0 v(xarr.xc2_5.qb)={vdd}
+.ic v(xarr.xc2_6.q)={vdd} v(xarr.xc2_6.qb)=0
+.ic v(xarr.xc2_7.q)={vdd} v(xarr.xc2_7.qb)=0
+.ic v(xarr.xc2_8.q)=0 v(xarr.xc2_8.qb)={vdd}
+.ic v(xarr.xc2_9.q)={vdd} v(xarr.xc2_9.qb)=0
+.ic v(xarr.xc2_10.q)=0 v(xarr.xc2_10.qb)={vdd}
+.ic v(xarr.xc2_11.q)=0 v(xarr.xc2_11.qb)={vdd}
+.ic v(xarr.xc2_12.q)={vdd} v(xarr.xc2_12.qb)=0
+.ic v(xarr.xc2_13.q)=0 v(xarr.xc2_13.qb)={vdd}
+.ic v(xarr.xc2_14.q)={vdd} v(xarr.xc2_14.qb)=0
+.ic v(xarr.xc2_15.q)={vdd} v(xarr.xc2_15.qb)=0
+.ic v(xarr.xc3_0.q)={vdd} v(xarr.xc3_0.qb)=0
+.ic v(xarr.xc3_1.q)={vdd} v(xarr.xc3_1.qb)=0
+.ic v(xarr.xc3_2.q)=0 v(xarr.xc3_2.qb)={vdd}
+.ic v(xarr.xc3_3.q)=0 v(xarr.xc3_3.qb)={vdd}
+.ic v(xarr.xc3_4.q)=0 v(xarr.xc3_4.qb)={vdd}
+.ic v(xarr.xc3_5.q)=0 v(xarr.xc3_5.qb)={vdd}
+.ic v(xarr.xc3_6.q)={vdd} v(xarr.xc3_6.qb)=0
+.ic v(xarr.xc3_7.q)={vdd} v(xarr.xc3_7.qb)=0
+.ic v(xarr.xc3_8.q)={vdd} v(xarr.xc3_8.qb)=0
+.ic v(xarr.xc3_9.q)={vdd} v(xarr.xc3_9.qb)=0
+.ic v(xarr.xc3_10.q)=0 v(xarr.xc3_10.qb)={vdd}
+.ic v(xarr.xc3_11.q)=0 v(xarr.xc3_11.qb)={vdd}
+.ic v(xarr.xc3_12.q)=0 v(xarr.xc3_12.qb)={vdd}
+.ic v(xarr.xc3_13.q)=0 v(xarr.xc3_13.qb)={vdd}
+.ic v(xarr.xc3_14.q)={vdd} v(xarr.xc3_14.qb)=0
+.ic v(xarr.xc3_15.q)={vdd} v(xarr.xc3_15.qb)=0
+.ic v(xarr.xc4_0.q)=0 v(xarr.xc4_0.qb)={vdd}
+.ic v(xarr.xc4_1.q)=0 v(xarr.xc4_1.qb)={vdd}
+.ic v(xarr.xc4_2.q)={vdd} v(xarr.xc4_2.qb)=0
+.ic v(xarr.xc4_3.q)=0 v(xarr.xc4_3.qb)={vdd}
+.ic v(xarr.xc4_4.q)={vdd} v(xarr.xc4_4.qb)=0
+.ic v(xarr.xc4_5.q)={vdd} v(xarr.xc4_5.qb)=0
+.ic v(xarr.xc4_6.q)=0 v(xarr.xc4_6.qb)={vdd}
+.ic v(xarr.xc4_7.q)={vdd} v(xarr.xc4_7.qb)=0
+.ic v(xarr.xc4_8.q)=0 v(xarr.xc4_8.qb)={vdd}
+.ic v(xarr.xc4_9.q)=0 v(xarr.xc4_9.qb)={vdd}
+.ic v(xarr.xc4_10.q)={vdd} v(xarr.xc4_10.qb)=0
+.ic v(xarr.xc4_11.q)=0 v(xarr.xc4_11.qb)={vdd}
+.ic v(xarr.xc4_12.q)={vdd} v(xarr.xc4_12.qb)=0
+.ic v(xarr.xc4_13.q)={vdd} v(xarr.xc4_13.qb)=0
+.ic v(xarr.xc4_14.q)=0 v(xarr.xc4_14.qb)={vdd}
+.ic v(xarr.xc4_15.q)={vdd} v(xarr.xc4_15.qb)=0
+.ic v(xarr.xc5_0.q)={vdd} v(xarr.xc5_0.qb)=0
+.ic v(xarr.xc5_1.q)=0 v(xarr.xc5_1.qb)={vdd}
+.ic v(xarr.xc5_2.q)={vdd} v(xarr.xc5_2.qb)=0
+.ic v(xarr.xc5_3.q)=0 v(xarr.xc5_3.qb)={vdd}
+.ic v(xarr.xc5_4.q)=0 v(xarr.xc5_4.qb)={vdd}
+.ic v(xarr.xc5_5.q)={vdd} v(xarr.xc5_5.qb)=0
+.ic v(xarr.xc5_6.q)=0 v(xarr.xc5_6.qb)={vdd}
+.ic v(xarr.xc5_7.q)={vdd} v(xarr.xc5_7.qb)=0
+.ic v(xarr.xc5_8.q)={vdd} v(xarr.xc5_8.qb)=0
+.ic v(xarr.xc5_9.q)=0 v(xarr.xc5_9.qb)={vdd}
+.ic v(xarr.xc5_10.q)={vdd} v(xarr.xc5_10.qb)=0
+.ic v(xarr.xc5_11.q)=0 v(xarr.xc5_11.qb)={vdd}
+.ic v(xarr.xc5_12.q)=0 v(xarr.xc5_12.qb)={vdd}
+.ic v(xarr.xc5_13.q)={vdd} v(xarr.xc5_13.qb)=0
+.ic v(xarr.xc5_14.q)=0 v(xarr.xc5_14.qb)={vdd}
+.ic v(xarr.xc5_15.q)={vdd} v(xarr.xc5_15.qb)=0
+.ic v(xarr.xc6_0.q)=0 v(xarr.xc6_0.qb)={vdd}
+.ic v(xarr.xc6_1.q)={vdd} v(xarr.xc6_1.qb)=0
+.ic v(xarr.xc6_2.q)={vdd} v(xarr.xc6_2.qb)=0
+.ic v(xarr.xc6_3.q)=0 v(xarr.xc6_3.qb)={vdd}
+.ic v(xarr.xc6_4.q)={vdd} v(xarr.xc6_4.qb)=0
+.ic v(xarr.xc6_5.q)=0 v(xarr.xc6_5.qb)={vdd}
+.ic v(xarr.xc6_6.q)=0 v(xarr.xc6_6.qb)={vdd}
+.ic v(xarr.xc6_7.q)={vdd} v(xarr.xc6_7.qb)=0
+.ic v(xarr.xc6_8.q)=0 v(xarr.xc6_8.qb)={vdd}
+.ic v(xarr.xc6_9.q)={vdd} v(xarr.xc6_9.qb)=0
+.ic v(xarr.xc6_10.q)={vdd} v(xarr.xc6_10.qb)=0
+.ic v(xarr.xc6_11.q)=0 v(xarr.xc6_11.qb)={vdd}
+.ic v(xarr.xc6_12.q)={vdd} v(xarr.xc6_12.qb)=0
+.ic v(xarr.xc6_13.q)=0 v(xarr.xc6_13.qb)={vdd}
+.ic v(xarr.xc6_14.q)=0 v(xarr.xc6_14.qb)={vdd}
+.ic v(xarr.xc6_15.q)={vdd} v(xarr.xc6_15.qb)=0
+.ic v(xarr.xc7_0.q)={vdd} v(xarr.xc7_0.qb)=0
+.ic v(xarr.xc7_1.q)={vdd} v(xarr.xc7_1.qb)=0
+.ic v(xarr.xc7_2.q)={vdd} v(xarr.xc7_2.qb)=0
+.ic v(xarr.xc7_3.q)=0 v(xarr.xc7_3.qb)={vdd}
+.ic v(xarr.xc7_4.q)=0 v(xarr.xc7_4.qb)={vdd}
+.ic v(xarr.xc7_5.q)=0 v(xarr.xc7_5.qb)={vdd}
+.ic v(xarr.xc7_6.q)=0 v(xarr.xc7_6.qb)={vdd}
+.ic v(xarr.xc7_7.q)={vdd} v(xarr.xc7_7.qb)=0
+.ic v(xarr.xc7_8.q)={vdd} v(xarr.xc7_8.qb)=0
+.ic v(xarr.xc7_9.q)={vdd} v(xarr.xc7_9.qb)=0
+.ic v(xarr.xc7_10.q)={vdd} v(xarr.xc7_10.qb)=0
+.ic v(xarr.xc7_11.q)=0 v(xarr.xc7_11.qb)={vdd}
+.ic v(xarr.xc7_12.q)=0 v(xarr.xc7_12.qb)={vdd}
+.ic v(xarr.xc7_13.q)=0 v(xarr.xc7_13.qb)={vdd}
+.ic v(xarr.xc7_14.q)=0 v(xarr.xc7_14.qb)={vdd}
+.ic v(xarr.xc7_15.q)={vdd} v(xarr.xc7_15.qb)=0
+.ic v(xarr.xc8_0.q)=0 v(xarr.xc8_0.qb)={vdd}
+.ic v(xarr.xc8_1.q)=0 v(xarr.xc8_1.qb)={vdd}
+.ic v(xarr.xc8_2.q)=0 v(xarr.xc8_2.qb)={vdd}
+.ic v(xarr.xc8_3.q)={vdd} v(xarr.xc8_3.qb)=0
+.ic v(xarr.xc8_4.q)={vdd} v(xarr.xc8_4.qb)=0
+.ic v(xarr.xc8_5.q)={vdd} v(xarr.xc8_5.qb)=0
+.ic v(xarr.xc8_6.q)={vdd} v(xarr.xc8_6.qb)=0
+.ic v(xarr.xc8_7.q)=0 v(xarr.xc8_7.qb)={vdd}
+.ic v(xarr.xc8_8.q)=0 v(xarr.xc8_8.qb)={vdd}
+.ic v(xarr.xc8_9.q)=0 v(xarr.xc8_9.qb)={vdd}
+.ic v(xarr.xc8_10.q)=0 v(xarr.xc8_10.qb)={vdd}
+.ic v(xarr.xc8_11.q)={vdd} v(xarr.xc8_11.qb)=0
+.ic v(xarr.xc8_12.q)={vdd} v(xarr.xc8_12.qb)=0
+.ic v(xarr.xc8_13.q)={vdd} v(xarr.xc8_13.qb)=0
+.ic v(xarr.xc8_14.q)={vdd} v(xarr.xc8_14.qb)=0
+.ic v(xarr.xc8_15.q)=0 v(xarr.xc8_15.qb)={vdd}
+.ic v(xarr.xc9_0.q)={vdd} v(xarr.xc9_0.qb)=0
+.ic v(xarr.xc9_1.q)=0 v(xarr.xc9_1.qb)={vdd}
+.ic v(xarr.xc9_2.q)=0 v(xarr.xc9_2.qb)={vdd}
+.ic v(xarr.xc9_3.q)={vdd} v(xarr.xc9_3.qb)=0
+.ic v(xarr.xc9_4.q)=0 v(xarr.xc9_4.qb)={vdd}
+.ic v(xarr.xc9_5.q)={vdd} v(xarr.xc9_5.qb)=0
+.ic v(xarr.xc9_6.q)={vdd} v(xarr.xc9_6.qb)=0
+.ic v(xarr.xc9_7.q)=0 v(xarr.xc9_7.qb)={vdd}
+.ic v(xarr.xc9_8.q)={vdd} v(xarr.xc9_8.qb)=0
+.ic v(xarr.xc9_9.q)=0 v(xarr.xc9_9.qb)={vdd}
+.ic v(xarr.xc9_10.q)=0 v(xarr.xc9_10.qb)={vdd}
+.ic v(xarr.xc9_11.q)={vdd} v(xarr.xc9_11.qb)=0
+.ic v(xarr.xc9_12.q)=0 v(xarr.xc9_12.qb)={vdd}
+.ic v(xarr.xc9_13.q)={vdd} v(xarr.xc9_13.qb)=0
+.ic v(xarr.xc9_14.q)={vdd} v(xarr.xc9_14.qb)=0
+.ic v(xarr.xc9_15.q)=0 v(xarr.xc9_15.qb)={vdd}
+.ic v(xarr.xc10_0.q)=0 v(xarr.xc10_0.qb)={vdd}
+.ic v(xarr.xc10_1.q)={vdd} v(xarr.xc10_1.qb)=0
+.ic v(xarr.xc10_2.q)=0 v(xarr.xc10_2.qb)={vdd}
+.ic v(xarr.xc10_3.q)={vdd} v(xarr.xc10_3.qb)=0
+.ic v(xarr.xc10_4.q)={vdd} v(xarr.xc10_4.qb)=0
+.ic v(xarr.xc10_5.q)=0 v(xarr.xc10_5.qb)={vdd}
+.ic v(xarr.xc10_6.q)={vdd} v(xarr.xc10_6.qb)=0
+.ic v(xarr.xc10_7.q)=0 v(xarr.xc10_7.qb)={vdd}
+.ic v(xarr.xc10_8.q)=0 v(xarr.xc10_8.qb)={vdd}
+.ic v(xarr.xc10_9.q)={vdd} v(xarr.xc10_9.qb)=0
+.ic v(xarr.xc10_10.q)=0 v(xarr.xc10_10.qb)={vdd}
+.ic v(xarr.xc10_11.q)={vdd} v(xarr.xc10_11.qb)=0
+.ic v(xarr.xc10_12.q)={vdd} v(xarr.xc10_12.qb)=0
+.ic v(xarr.xc10_13.q)=0 v(xarr.xc10_13.qb)={vdd}
+.ic v(xarr.xc10_14.q)={vdd} v(xarr.xc10_14.qb)=0
+.ic v(xarr.xc10_15.q)=0 v(xarr.xc10_15.qb)={vdd}
+.ic v(xarr.xc11_0.q)={vdd} v(xarr.xc11_0.qb)=0
+.ic v(xarr.xc11_1.q)={vdd} v(xarr.xc11_1.qb)=0
+.ic v(xarr.xc11_2.q)=0 v(xarr.xc11_2.qb)={vdd}
+.ic v(xarr.xc11_3.q)={vdd} v(xarr.xc11_3.qb)=0
+.ic v(xarr.xc11_4.q)=0 v(xarr.xc11_4.qb)={vdd}
+.ic v(xarr.xc11_5.q)=0 v(xarr.xc11_5.qb)={vdd}
+.ic v(xarr.xc11_6.q)={vdd} v(xarr.xc11_6.qb)=0
+.ic v(xarr.xc11_7.q)=0 v(xarr.xc11_7.qb)={vdd}
+.ic v(xarr.xc11_8.q)={vdd} v(xarr.xc11_8.qb)=0
+.ic v(xarr.xc11_9.q)={vdd} v(xarr.xc11_9.qb)=0
+.ic v(xarr.xc11_10.q)=0 v(xarr.xc11_10.qb)={vdd}
+.ic v(xarr.xc11_11.q)={vdd} v(xarr.xc11_11.qb)=0
+.ic v(xarr.xc11_12.q)=0 v(xarr.xc11_12.qb)={vdd}
+.ic v(xarr.xc11_13.q)=0 v(xarr.xc11_13.qb)={vdd}
+.ic v(xarr.xc11_14.q)={vdd} v(xarr.xc11_14.qb)=0
+.ic v(xarr.xc11_15.q)=0 v(xarr.xc11_15.qb)={vdd}
+.ic v(xarr.xc12_0.q)=0 v(xarr.xc12_0.qb)={vdd}
+.ic v(xarr.xc12_1.q)=0 v(xarr.xc12_1.qb)={vdd}
+.ic v(xarr.xc12_2.q)={vdd} v(xarr.xc12_2.qb)=0
+.ic v(xarr.xc12_3.q)={vdd} v(xarr.xc12_3.qb)=0
+.ic v(xarr.xc12_4.q)={vdd} v(xarr.xc12_4.qb)=0
+.ic v(xarr.xc12_5.q)={vdd} v(xarr.xc12_5.qb)=0
+.ic v(xarr.xc12_6.q)=0 v(xarr.xc12_6.qb)={vdd}
+.ic v(xarr.xc12_7.q)=0 v(xarr.xc12_7.qb)={vdd}
+.ic v(xarr.xc12_8.q)=0 v(xarr.xc12_8.qb)={vdd}
+.ic v(xarr.xc12_9.q)=0 v(xarr.xc12_9.qb)={vdd}
+.ic v(xarr.xc12_10.q)={vdd} v(xarr.xc12_10.qb)=0
+.ic v(xarr.xc12_11.q)={vdd} v(xarr.xc12_11.qb)=0
+.ic v(xarr.xc12_12.q)={vdd} v(xarr.xc12_12.qb)=0
+.ic v(xarr.xc12_13.q)={vdd} v(xarr.xc12_13.qb)=0
+.ic v(xarr.xc12_14.q)=0 v(xarr.xc12_14.qb)={vdd}
+.ic v(xarr.xc12_15.q)=0 v(xarr.xc12_15.qb)={vdd}
+.ic v(xarr.xc13_0.q)={vdd} v(xarr.xc13_0.qb)=0
+.ic v(xarr.xc13_1.q)=0 v(xarr.xc13_1.qb)={vdd}
+.ic v(xarr.xc13_2.q)={vdd} v(xarr.xc13_2.qb)=0
+.ic v(xarr.xc13_3.q)={vdd} v(xarr.xc13_3.qb)=0
+.ic v(xarr.xc13_4.q)=0 v(xarr.xc13_4.qb)={vdd}
+.ic v(xarr.xc13_5.q)={vdd} v(xarr.xc13_5.qb)=0
+.ic v(xarr.xc13_6.q)=0 v(xarr.xc13_6.qb)={vdd}
+.ic v(xarr.xc13_7.q)=0 v(xarr.xc13_7.qb)={vdd}
+.ic v(xarr.xc13_8.q)={vdd} v(xarr.xc13_8.qb)=0
+.ic v(xarr.xc13_9.q)=0 v(xarr.xc13_9.qb)={vdd}
+.ic v(xarr.xc13_10.q)={vdd} v(xarr.xc13_10.qb)=0
+.ic v(xarr.xc13_11.q)={vdd} v(xarr.xc13_11.qb)=0
+.ic v(xarr.xc13_12.q)=0 v(xarr.xc13_12.qb)={vdd}
+.ic v(xarr.xc13_13.q)={vdd} v(xarr.xc13_13.qb)=0
+.ic v(xarr.xc13_14.q)=0 v(xarr.xc13_14.qb)={vdd}
+.ic v(xarr.xc13_15.q)=0 v(xarr.xc13_15.qb)={vdd}
+.ic v(xarr.xc14_0.q)=0 v(xarr.xc14_0.qb)={vdd}
+.ic v(xarr.xc14_1.q)={vdd} v(xarr.xc14_1.qb)=0
+.ic v(xarr.xc14_2.q)={vdd} v(xarr.xc14_2.qb)=0
+.ic v(xarr.xc14_3.q)={vdd} v(xarr.xc14_3.qb)=0
+.ic v(xarr.xc14_4.q)={vdd} v(xarr.xc14_4.qb)=0
+.ic v(xarr.xc14_5.q)=0 v(xarr.xc14_5.qb)={vdd}
+.ic v(xarr.xc14_6.q)=0 v(xarr.xc14_6.qb)={vdd}
+.ic v(xarr.xc14_7.q)=0 v(xarr.xc14_7.qb)={vdd}
+.ic v(xarr.xc14_8.q)=0 v(xarr.xc14_8.qb)={vdd}
+.ic v(xarr.xc14_9.q)={vdd} v(xarr.xc14_9.qb)=0
+.ic v(xarr.xc14_10.q)={vdd} v(xarr.xc14_10.qb)=0
+.ic v(xarr.xc14_11.q)={vdd} v(xarr.xc14_11.qb)=0
+.ic v(xarr.xc14_12.q)={vdd} v(xarr.xc14_12.qb)=0
+.ic v(xarr.xc14_13.q)=0 v(xarr.xc14_13.qb)={vdd}
+.ic v(xarr.xc14_14.q)=0 v(xarr.xc14_14.qb)={vdd}
+.ic v(xarr.xc14_15.q)=0 v(xarr.xc14_15.qb)={vdd}
+.ic v(xarr.xc15_0.q)={vdd} v(xarr.xc15_0.qb)=0
+.ic v(xarr.xc15_1.q)={vdd} v(xarr.xc15_1.qb)=0
+.ic v(xarr.xc15_2.q)={vdd} v(xarr.xc15_2.qb)=0
+.ic v(xarr.xc15_3.q)={vdd} v(xarr.xc15_3.qb)=0
+.ic v(xarr.xc15_4.q)=0 v(xarr.xc15_4.qb)={vdd}
+.ic v(xarr.xc15_5.q)=0 v(xarr.xc15_5.qb)={vdd}
+.ic v(xarr.xc15_6.q)=0 v(xarr.xc15_6.qb)={vdd}
+.ic v(xarr.xc15_7.q)=0 v(xarr.xc15_7.qb)={vdd}
+.ic v(xarr.xc15_8.q)={vdd} v(xarr.xc15_8.qb)=0
+.ic v(xarr.xc15_9.q)={vdd} v(xarr.xc15_9.qb)=0
+.ic v(xarr.xc15_10.q)={vdd} v(xarr.xc15_10.qb)=0
+.ic v(xarr.xc15_11.q)={vdd} v(xarr.xc15_11.qb)=0
+.ic v(xarr.xc15_12.q)=0 v(xarr.xc15_12.qb)={vdd}
+.ic v(xarr.xc15_13.q)=0 v(xarr.xc15_13.qb)={vdd}
+.ic v(xarr.xc15_14.q)=0 v(xarr.xc15_14.qb)={vdd}
+.ic v(xarr.xc15_15.q)=0 v(xarr.xc15_15.qb)={vdd}
+.ic v(xarr.vddc0)={vdd} v(xarr.vddc1)={vdd} v(xarr.vddc2)={vdd} v(xarr.vddc3)={vdd} v(xarr.vddc4)={vdd} v(xarr.vddc5)={vdd} v(xarr.vddc6)={vdd} v(xarr.vddc7)={vdd} v(xarr.vddc8)={vdd} v(xarr.vddc9)={vdd} v(xarr.vddc10)={vdd} v(xarr.vddc11)={vdd} v(xarr.vddc12)={vdd} v(xarr.vddc13)={vdd} v(xarr.vddc14)={vdd} v(xarr.vddc15)={vdd}
 .ic v(xdut.vddp)=0
 
 .csparam tstop = {11.2*tp}
@@ -370,11 +376,13 @@ xdut vdd 0 vddseq clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d1
 .control
 save v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4)
 save v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
-save v(q13) v(q14) v(q15) i(vdd) i(vseq)
+save v(q13) v(q14) v(q15) i(vdd) i(vseq) v(xarr.xc0_0.q) v(xarr.xc1_1.q) v(xarr.xc2_2.q)
+save v(xarr.xc3_3.q) v(xarr.xc4_4.q) v(xarr.xc5_5.q) v(xarr.xc6_6.q) v(xarr.xc7_7.q) v(xarr.xc8_8.q) v(xarr.xc9_9.q) v(xarr.xc10_10.q)
+save v(xarr.xc11_11.q) v(xarr.xc12_12.q) v(xarr.xc13_13.q) v(xarr.xc14_14.q) v(xarr.xc15_15.q)
 tran 20p $&tstop 0 200p
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) i(vseq)
+wrdata macro.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd) i(vseq) v(xarr.xc0_0.q) v(xarr.xc1_1.q) v(xarr.xc2_2.q) v(xarr.xc3_3.q) v(xarr.xc4_4.q) v(xarr.xc5_5.q) v(xarr.xc6_6.q) v(xarr.xc7_7.q) v(xarr.xc8_8.q) v(xarr.xc9_9.q) v(xarr.xc10_10.q) v(xarr.xc11_11.q) v(xarr.xc12_12.q) v(xarr.xc13_13.q) v(xarr.xc14_14.q) v(xarr.xc15_15.q)
 echo "$&supply" > supply.txt
 rusage all
 .endc

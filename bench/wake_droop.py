@@ -30,12 +30,12 @@ out = out.replace(old, grid)
 
 # initial states of words 0 and 15
 ic = dict()
-for m in re.finditer(r"v\(xdut\.xarr\.xc(\d+)_(\d+)\.q\)=(\{vdd\}|0)", out):
+for m in re.finditer(r"v\(xarr\.xc(\d+)_(\d+)\.q\)=(\{vdd\}|0)", out):
     ic[(int(m.group(1)), int(m.group(2)))] = m.group(3) != "0"
 cells = [(r, c) for r in (0, 15) for c in range(16)]
 assert all(k in ic for k in cells), "no .ic for a probed cell"
 
-saves = ["v(vdd)"] + [f"v(xdut.xarr.xc{r}_{c}.q) v(xdut.xarr.xc{r}_{c}.qb)" for r, c in cells]
+saves = ["v(vdd)"] + [f"v(xarr.xc{r}_{c}.q) v(xarr.xc{r}_{c}.qb)" for r, c in cells]
 control = ["save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
 post = []
 # header steps: edges 1 to 4 after each release, rising clock edges at (k + 0.5) tp
@@ -58,7 +58,7 @@ post.append("let cell_min_mv = 1e6")
 for r, c in cells:
     sign = "" if ic[(r, c)] else "-"
     name = f"d{r}_{c}"
-    post.append(f"let {name} = {sign}(v(xdut.xarr.xc{r}_{c}.q) - v(xdut.xarr.xc{r}_{c}.qb))")
+    post.append(f"let {name} = {sign}(v(xarr.xc{r}_{c}.q) - v(xarr.xc{r}_{c}.qb))")
     for wake, start, stop in (("a", 0, 21), ("b", 29, 37)):
         post.append(f"meas tran m{wake}{name} min {name} from=0 to=$&tp*{stop} > /dev/null" if wake == "a"
                     else f"meas tran m{wake}{name} min {name} from=$&tp*{start} to=$&tp*{stop} > /dev/null")

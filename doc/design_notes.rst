@@ -273,9 +273,25 @@ The extraction of the drawn array gives about 26 fF on each word line and
 27 and 25 fF on WA and WA_N, against 9.6 fF in the schematic's estimate,
 10.5 fF on each VDDC against 7.6 fF, and 6.9 fF on each bit line against
 7.6 fF. The drawn cell is 3.96 um wide against the 3.0 um of the estimate,
-so the array is 63 um wide instead of 48 um. The whole-macro benches
-still simulate the schematic array with the estimated loads; the word-line
-load is the figure to watch when they move to the extracted array.
+so the array is 63 um wide instead of 48 um.
+
+Word-line driver too small for the extracted array
+--------------------------------------------------
+
+With the whole-macro benches moved to the extracted array (decoder of
+commit e3c5d9e), every run still read without errors, but the WL to
+precharge gap at the end of a write fell from 266.6 ps (schematic, access,
+ss, 1.08 V, -20 C, CI run of 5967d51) to 152.1 ps, and to 127.0 ps at tt,
+1.08 V, -20 C (``signoff sim signoff/arbos.toml access --corner tt --at
+vdd=1.08 --at temp=-20``, extracted array). The smallest bit-line split fell
+by 100 to 190 mV on every bench. A write's word line falls from the falling
+clock edge through the decoder, and precharge follows WLEN through a fixed
+chain, so a slower word-line fall eats the gap directly. The row driver was
+sized for the estimated 25 fF (9.6 fF of wire and 32 pass gates) and now
+drives about 40 fF. It is now 2.0/1.0 um instead of 1.2/0.6 um, which gives
+back the old edge rate. The same access run then gave a gap of 187.3 ps and
+a split of 882.9 mV (778.8 mV before), and at ff, -20 C 161.1 ps (1.08 V)
+and 133.9 ps (1.32 V, schematic 143.1 ps), all with 0 errors.
 
 Sense-amplifier bench fails at ss, -20 C, 0.95 V
 ------------------------------------------------

@@ -117,8 +117,10 @@ First review
      - Active current left out the keeper current during writes.
      - major
      - Self-timed assist pulse from ``arbos_saedelay``.
-     - active prints ``i_keeper_ua``, the mean current of the 16 keepers
-       read from the devices, beside the totals of VDD and VDDSEQ.
+     - active prints the totals of VDD and VDDSEQ. The keepers' share was
+       itemised on the schematic array only (``i_keeper_ua`` 3.54 uA at tt, CI run of
+       5967d51); extraction renumbers the devices, so no probe reaches them
+       in the extracted array.
    * - B5
      - Fault 2 was aimed at runs that might not fail.
      - major

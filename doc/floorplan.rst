@@ -1,10 +1,14 @@
 Floorplan estimate
 ==================
 
-The schematics carry wire loads from this estimate. The array is now drawn
-(3.96 um by 1.70 um cells, 63.4 um by 29.9 um in all), but the whole-macro
-benches still simulate the schematic array with these loads; the design
-notes compare them with the extraction.
+The periphery's schematics carry wire loads from this estimate. The array
+is drawn (3.96 um by 1.70 um cells, 63.4 um by 29.9 um in all) and every
+bench that holds the array or the bitcell simulates its extraction, so the
+array's estimated loads below are no longer in any netlist. They are kept
+for comparison with the extraction. The last column sums the wiring
+capacitance on each net in the extracted array of the ``array_restore`` run
+(``signoff run signoff/arbos_array.toml``, tt), coupling to every other net
+included and device capacitance left out.
 Each load is a kit ``cparasitic`` capacitor to VSS at 0.2 fF per um of wire,
 which is the order of a minimum-width Metal2 line over field at 0.5 um pitch.
 Junction areas and perimeters of every transistor are computed by the kit's
@@ -23,23 +27,23 @@ array is therefore about 48 um wide and 38 um high.
    * - net
      - length
      - wire load
-     - where
+     - extracted
    * - BL, BLB of one column
      - 38.2 um
      - 7.6 fF
-     - ``arbos_array``
+     - 6.9 fF
    * - VDDC of one column
      - 38.2 um
      - 7.6 fF
-     - ``arbos_array``
+     - 10.5 fF
    * - WL of one row
      - 48 um
      - 9.6 fF
-     - ``arbos_array``
+     - 26 fF
    * - WA, WA_N
      - 48 um
      - 9.6 fF
-     - ``arbos_array``
+     - 27 fF, 25 fF
 
 Periphery
 ---------
@@ -69,7 +73,7 @@ segments run along the bottom edge with the VDDP decoupling.
      - ``arbos_iso``
    * - VDDP
      - 50 fF of wire on top of the decoupling
-     - ``arbos_top``
+     - ``arbos_periph``
    * - Q of each bit, at the bench
      - 5 fF and one ``sg13g2_inv_1`` input
      - whole-macro benches

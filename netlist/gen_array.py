@@ -1,28 +1,20 @@
 #!/usr/bin/env python3
-"""Types out netlist/arbos_array.sp, the 16 x 16 cell array with its column switches."""
+"""Types out netlist/arbos_array.sp, the 16 x 16 cell array with its column switches.
+
+The netlist has no wire loads: the drawn array (layout/arbos_layout.py) is extracted and
+simulated in its place, and LVS holds the drawn array to this netlist.
+"""
 
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
 
-# wire loads from the floorplan estimate in the documentation
-CELL_WIDTH_UM = 3.0
-CELL_HEIGHT_UM = 2.2
-SWITCH_HEIGHT_UM = 3.0
-WIRE_FF_PER_UM = 0.2
 
-
-def wire_ff(length_um):
-    return round(length_um * WIRE_FF_PER_UM, 1)
-
-
-def array_netlist(wire_loads=True):
+def array_netlist():
     bit_lines = " ".join(f"BL{c}" for c in range(COLUMNS))
     bit_lines_bar = " ".join(f"BLB{c}" for c in range(COLUMNS))
     word_lines = " ".join(f"WL{r}" for r in range(ROWS))
-    column_um = ROWS * CELL_HEIGHT_UM + SWITCH_HEIGHT_UM
-    row_um = COLUMNS * CELL_WIDTH_UM
 
     lines = [
         "* arbos_array: 16 x 16 bitcells and 16 collapse switches",
@@ -35,17 +27,6 @@ def array_netlist(wire_loads=True):
         lines.append(f"xsw{c} VDDC{c} WA WA_N VDD VSS arbos_colsw")
         for r in range(ROWS):
             lines.append(f"xc{r}_{c} BL{c} BLB{c} WL{r} VDDC{c} VDD VSS arbos_bitcell")
-        if wire_loads:
-            lines.append(f"xwbl{c} BL{c} VSS cparasitic c={wire_ff(column_um)}f")
-            lines.append(f"xwblb{c} BLB{c} VSS cparasitic c={wire_ff(column_um)}f")
-            lines.append(f"xwvc{c} VDDC{c} VSS cparasitic c={wire_ff(column_um)}f")
-    if wire_loads:
-        lines.append("")
-        lines.append("* word lines and switch controls")
-        for r in range(ROWS):
-            lines.append(f"xwwl{r} WL{r} VSS cparasitic c={wire_ff(row_um)}f")
-        lines.append(f"xwwa WA VSS cparasitic c={wire_ff(row_um)}f")
-        lines.append(f"xwwan WA_N VSS cparasitic c={wire_ff(row_um)}f")
     lines.append(".ends arbos_array")
     return "\n".join(lines) + "\n"
 
@@ -53,9 +34,6 @@ def array_netlist(wire_loads=True):
 if __name__ == "__main__":
     import sys
 
-    # --drawn leaves the estimated wire loads out: LVS holds the drawn array to that netlist
-    drawn = "--drawn" in sys.argv
-    paths = [arg for arg in sys.argv[1:] if arg != "--drawn"]
-    target = Path(paths[0]) if paths else Path(__file__).with_name("arbos_array.sp")
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("arbos_array.sp")
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(array_netlist(wire_loads=not drawn))
+    target.write_text(array_netlist())

@@ -11,7 +11,7 @@ macro = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(macro)
 
 BITS = macro.BITS
-KEEPER = macro.KEEPER
+PRESET_CHECK = macro.PRESET_CHECK
 PINS = macro.PINS
 WORDS = macro.WORDS
 MASK = (1 << BITS) - 1
@@ -44,7 +44,6 @@ SPLIT = 0.15
 VDDP_EDGE4 = 0.97
 I_VDD = -10e-6
 I_VSEQ = -1e-6
-I_KEEPER = 0.25e-6
 I_PIN = -10e-9
 
 
@@ -52,17 +51,21 @@ def saved_names(bench):
     names = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
     if bench not in ("sleep", "sleep_high"):
         names += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
-        names += [f"v(xdut.wl{r})" for r in range(WORDS)]
-        names += [f"v(xdut.bl{c})" for c in range(BITS)]
-        names += [f"v(xdut.blb{c})" for c in range(BITS)]
+        names += [f"v(wl{r})" for r in range(WORDS)]
+        names += [f"v(bl{c})" for c in range(BITS)]
+        names += [f"v(blb{c})" for c in range(BITS)]
     if bench == "wake":
         names += ["v(xdut.iso)"]
     if bench == "sleep_high":
         names += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
     names += ["i(vdd)", "i(vseq)"]
-    if bench == "active":
-        names += [KEEPER.format(column=c) for c in range(BITS)]
+    # the checked cells, under the names of the extracted array
+    names += [preset_name(row, column) for row, column in PRESET_CHECK]
     return names
+
+
+def preset_name(row, column):
+    return f"v(xarr.xc{row}_{column}_q)"
 
 
 class Wave:
@@ -104,6 +107,7 @@ class IdealMacro:
         sequence = macro.SEQUENCES[bench]()
         self.cycles = sequence.cycles
         self.vddp_start = sequence.vddp_start
+        self.cells = sequence.cells
 
         # faults, keyed by cycle or by release number
         self.q_delay = {}
@@ -248,13 +252,14 @@ class IdealMacro:
         waves = {"v(clk)": clk, "v(sleep)": sleep, "v(ready)": ready}
         waves.update({f"v(q{b})": q[b] for b in range(BITS)})
         waves.update({"v(xdut.sae)": sae, "v(xdut.pre_n)": pre_n, "v(xdut.vddp)": vddp})
-        waves.update({f"v(xdut.wl{r})": wl[r] for r in range(WORDS)})
-        waves.update({f"v(xdut.bl{c})": bl[c] for c in range(BITS)})
-        waves.update({f"v(xdut.blb{c})": blb[c] for c in range(BITS)})
+        waves.update({f"v(wl{r})": wl[r] for r in range(WORDS)})
+        waves.update({f"v(bl{c})": bl[c] for c in range(BITS)})
+        waves.update({f"v(blb{c})": blb[c] for c in range(BITS)})
         waves["v(xdut.iso)"] = iso
         waves.update({"i(vdd)": Wave(I_VDD), "i(vseq)": Wave(I_VSEQ)})
         waves.update({f"i(vpin_{net})": Wave(I_PIN) for net in PINS})
-        waves.update({KEEPER.format(column=c): Wave(I_KEEPER) for c in range(BITS)})
+        # the checked cells hold their preset from the start
+        waves.update({preset_name(r, c): Wave(vdd * (self.cells[r] >> c & 1)) for r, c in PRESET_CHECK})
         return waves
 
     def write(self, folder, waves=None, names=None, stop=None, supply=None):

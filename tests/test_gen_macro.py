@@ -74,3 +74,24 @@ def test_other_decks_have_no_sense_sources():
 
 def test_wake_deck_saves_iso():
     assert "v(xdut.iso)" in gen.deck("wake")
+
+
+def test_decks_instance_the_array_as_arbos_top_joins_it():
+    deck = gen.deck("access").replace("\n+ ", " ")
+    top = (ROOT / "netlist" / "arbos_top.sp").read_text()
+    assert ".include netlist/arbos_periph.sp" in deck
+    assert "arbos_array.sp" not in deck
+    for line in top.splitlines():
+        if line.startswith("x"):
+            words = line.split()
+            nets = ["0" if n == "VSS" else n.lower() for n in words[1:-1]]
+            assert " ".join([words[0], *nets, words[-1]]) in deck
+    assert ".ic v(xarr.xc15_15.q)=" in deck
+    assert "v(xarr.vddc15)={vdd}" in deck
+
+
+def test_every_deck_saves_the_checked_cells():
+    for name in gen.SEQUENCES:
+        deck = gen.deck(name)
+        for row, column in gen.PRESET_CHECK:
+            assert f"v(xarr.xc{row}_{column}.q)" in deck.split("wrdata")[1]

@@ -20,7 +20,7 @@ NAMES = {
     "checkerboard": COMMON,
     "access": COMMON + ["t_access_ns"],
     "wake": COMMON + ["t_ready_ns", "vddp_edge4_pct", "q_entry_changes", "q_before_first_read"],
-    "active": COMMON + ["i_active_ua", "i_vdd_ua", "i_vddseq_ua", "i_keeper_ua"],
+    "active": COMMON + ["i_active_ua", "i_vdd_ua", "i_vddseq_ua"],
     "sleep": ["i_sleep_ua", "i_sleep_seq_ua"],
     "sleep_high": ["i_sleep_ua", "i_sleep_seq_ua", "i_pins_ua", "i_vdd_pins_ua", "vddp_v"],
 }
@@ -268,7 +268,7 @@ def test_word_line_outside_precharge_off_fails(figures, which):
 def test_access_without_word_line_fails(figures):
     ideal = IdealMacro("access")
     waves = ideal.build()
-    waves["v(xdut.wl15)"] = Wave(0.0)
+    waves["v(wl15)"] = Wave(0.0)
     assert figures(ideal, waves)["min_overlap_ps"] == -math.inf
 
 
@@ -535,7 +535,6 @@ def test_active_current_window(figures):
     assert result["i_vdd_ua"] == pytest.approx(50 + extra, rel=1e-3)
     assert result["i_vddseq_ua"] == pytest.approx(2, rel=1e-3)
     assert result["i_active_ua"] == pytest.approx(52 + extra, rel=1e-3)
-    assert result["i_keeper_ua"] == pytest.approx(16 * 0.25, rel=1e-3)
 
 
 # runs that cannot be judged
@@ -604,7 +603,7 @@ def test_truncated_run(environment, fails, bench, cycles):
 
 @pytest.mark.parametrize("bench, name", [
     ("access", "v(clk)"), ("access", "v(ready)"), ("access", "v(q15)"), ("access", "v(xdut.sae)"),
-    ("access", "v(xdut.pre_n)"), ("access", "v(xdut.wl15)"), ("access", "v(xdut.blb15)"),
+    ("access", "v(xdut.pre_n)"), ("access", "v(wl15)"), ("access", "v(blb15)"),
     ("access", "i(vdd)"), ("wake", "v(sleep)"), ("wake", "v(xdut.vddp)"), ("active", "i(vseq)"),
     ("sleep", "i(vdd)"), ("sleep", "v(q0)"), ("wake", "v(xdut.iso)"), ("sleep_high", "i(vpin_d15)"),
     ("sleep_high", "i(vpin_clk)"), ("sleep_high", "v(xdut.vddp)"),
@@ -613,6 +612,34 @@ def test_missing_vector(environment, fails, bench, name):
     ideal = IdealMacro(bench)
     ideal.write(environment, names=[n for n in saved_names(bench) if n != name])
     assert name in str(fails(bench))
+
+
+# the .ic presets must have reached the array
+
+def test_preset_under_the_schematic_name_is_read(environment, figures):
+    ideal = IdealMacro("sleep")
+    waves = ideal.build()
+    names = saved_names("sleep")
+    renamed = [n.replace("_q)", ".q)") if n.startswith("v(xarr.") else n for n in names]
+    for old, new in zip(names, renamed):
+        waves[new] = waves[old]
+    assert "i_sleep_ua" in figures(ideal, waves, names=renamed)
+
+
+def test_preset_column_missing_fails(environment, fails):
+    ideal = IdealMacro("sleep")
+    ideal.write(environment, names=[n for n in saved_names("sleep") if n != "v(xarr.xc3_3_q)"])
+    assert "cell 3,3" in str(fails("sleep"))
+
+
+@pytest.mark.parametrize("bench", ["checkerboard", "sleep"])
+def test_cell_not_at_its_preset_fails(environment, fails, bench):
+    ideal = IdealMacro(bench)
+    waves = ideal.build()
+    stored = ideal.cells[5] >> 5 & 1
+    waves["v(xarr.xc5_5_q)"] = Wave(VDD * (1 - stored))
+    ideal.write(environment, waves=waves)
+    assert "did not reach the array" in str(fails(bench))
 
 
 @pytest.mark.parametrize("value", ["nan", "1.2x"])

@@ -130,10 +130,18 @@ Cells are mirrored in both directions. A contacted P+ substrate-tie column
 runs on every column boundary through the bitcells and the switch row, so
 each cell ties VSS to the substrate inside itself. Every bitcell has an
 n-well tie under its VDD rail, shared with its mirrored neighbour, and every
-switch has one beside MPH. The extraction gives about 26 fF on each word
-line against the 9.6 fF that the schematic array carries as an estimate;
-the whole-macro benches still simulate that schematic array (see
-`signoff/pending`).
+switch has one beside MPH.
+
+Every bench of `signoff/arbos.toml` that holds the array or a bitcell
+simulates the extraction: the cell benches (rsnm, hold, nwrite, collapse)
+take the extracted bitcell and switch, and the whole-macro benches take the
+extracted array. Their decks instance `arbos_periph` and `arbos_array` side
+by side, exactly as `arbos_top` joins them, so that the `.ic` presets of the
+cells reach the extracted array's nodes; a post script fails the run when a
+checked cell does not start at its preset. The periphery keeps the wire
+loads of the floorplan estimate. The extracted word line carries about
+26 fF against the 9.6 fF of that estimate, and the word-line drivers are
+sized for it.
 
 ![drawn array](doc/arbos_array.png)
 
@@ -168,7 +176,7 @@ into `build/venv`, then runs `make test`.
 
 | folder | contents |
 |---|---|
-| `netlist/` | one subcircuit for each block; `arbos_array.sp` is typed out by `gen_array.py` |
+| `netlist/` | one subcircuit for each block; `arbos_array.sp` is typed out by `gen_array.py`; `arbos_top.sp` joins `arbos_periph` to the array |
 | `rtl/`, `tb/` | the sequencer and its Icarus testbench |
 | `flow/` | synthesis of the sequencer, the script that types its SPICE netlist, and its place-and-route flow (`seq_flow.sh`) |
 | `bench/` | ngspice decks and their post scripts; the whole-macro decks are typed out by `gen_macro.py`; `crossings.toml` adds the passive corners for runs outside CI |
