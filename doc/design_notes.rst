@@ -256,8 +256,8 @@ signoff/arbos_array.toml``, extracted layout):
 - The switch had five errors (pSD.c, M1.c1, M1.d, pSD.c1, M1.b), each an
   enclosure offset or a missing end cap.
 - LVS of the array refused the estimated ``cparasitic`` wire loads of
-  ``netlist/arbos_array.sp`` as ideal elements. ``gen_array.py --drawn``
-  types out the same array without them for LVS.
+  ``netlist/arbos_array.sp`` as ideal elements. The array netlist no longer
+  carries them, since every bench now simulates the extracted array.
 
 VDDC restore bench on the drawn array
 -------------------------------------
