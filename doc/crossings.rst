@@ -17,6 +17,141 @@ names, with the functional decks at ``reltol=3e-4 cshunt=1e-17`` and the
 access bench at ``reltol=1e-4``, and repeated every bench whose circuit or
 setting had changed: access, sleep, senseamp and the supply sweeps. The
 cell and write-column benches had not changed, and were not run again.
+A third pass, on the extracted layout, is recorded first below.
+
+Third pass, extracted array
+---------------------------
+
+Commit 518d623 moved every bench that holds the array or the bitcell to the
+extracted layout and widened the word-line drivers for the extracted word
+line (design notes). The cell benches, the collapse bench, access at four
+crossings and sleep at the two hot fast ones were run again on it, one
+``signoff sim`` command a bench and crossing as described under Crossings
+below (cell benches with ``--samples 0``). Every block works at every
+crossing, and every figure lies within a few percent of the second pass
+except the WL to precharge gap, which the heavier word line shortens.
+
+.. list-table:: cell and write column, extracted bitcell and switch, nominal devices
+   :header-rows: 1
+
+   * - crossing
+     - RSNM margin (mV)
+     - hold margin (mV)
+     - I_W (uA)
+     - written, 4-sigma cell written
+     - restore slack (ns)
+     - weak cell's written-node margin (mV)
+   * - ss cold low
+     - 198.2
+     - 288.0
+     - 23.9
+     - 1, 1
+     - 4.98
+     - 435.7
+   * - ss cold high
+     - 276.9
+     - 374.4
+     - 80.4
+     - 1, 1
+     - 7.27
+     - 633.0
+   * - ff hot low
+     - 160.9
+     - 233.7
+     - 47.4
+     - 1, 1
+     - 5.89
+     - 430.2
+   * - sf cold low
+     - 217.1
+     - 282.8
+     - 28.7
+     - 1, 1
+     - 5.87
+     - 385.4
+   * - sf hot low
+     - 199.0
+     - 253.8
+     - 29.7
+     - 1, 1
+     - 5.13
+     - 396.1
+   * - fs cold low
+     - 170.3
+     - 251.9
+     - 40.6
+     - 1, 1
+     - 5.91
+     - 463.1
+   * - fs hot low
+     - 148.7
+     - 226.6
+     - 40.9
+     - 1, 1
+     - 5.12
+     - 473.9
+   * - ss_bcs
+     - 229.8
+     - 319.7
+     - 41.4
+     - 1, 1
+     - 4.99
+     - 435.5
+   * - ff_wcs
+     - 199.9
+     - 301.9
+     - 113.7
+     - 1, 1
+     - 5.88
+     - 430.4
+
+The collapse figures are those at 0.95 V, where each crossing is tightest.
+
+.. list-table:: access (96 bits) and sleep, extracted array
+   :header-rows: 1
+
+   * - crossing
+     - bit errors
+     - access time (ns)
+     - smallest split (mV)
+     - WL to precharge gap (ps)
+     - sleep current, array and sequencer (uA)
+   * - ss cold low
+     - 0
+     - 3.796
+     - 727
+     - 268
+     -
+   * - ss cold high
+     - 0
+     - 1.474
+     - 1,109
+     - 176
+     -
+   * - sf cold low
+     - 0
+     - 2.723
+     - 631
+     - 235
+     -
+   * - ff hot low
+     -
+     -
+     -
+     -
+     - 0.515, 0.179
+   * - ff_wcs, 85 C, 1.32 V
+     - 0
+     - 1.124
+     - 1,062
+     - 171
+     - 0.674, 0.244
+
+The ff_wcs access point ran with ``--at temp=85``, and the bench's own rows
+ran with it, at -20 C and 1.32 V (gap
+134.0 ps, against 133.9 ps at ff) and at 1.08 V at both temperatures (gaps
+161.4 and 208.2 ps). The other crossings of access and sleep, and the
+senseamp bench, whose circuit did not change, were not run again.
 
 Second pass, commit 5967d51
 ---------------------------

@@ -142,6 +142,45 @@ are high by an unknown share.
      - 1.1 to 1.3
      - 1,212 to 1,241
 
+Extracted array
+---------------
+
+The extracted array adds about 5,700 wiring capacitors and no nodes beyond
+those of the cells, and it costs little. The runs below are single-bench
+runs at the extracted array (``signoff sim signoff/arbos.toml BENCH
+--corner C`` at commit d386e77, six to eight runs sharing the eight cores,
+timed with ``/usr/bin/time``). The checkerboard at 1.08 V, the wake,
+active and sleep_high runs and the access run at ss were made just before
+that commit's word-line driver change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU time (min)
+     - time points
+   * - checkerboard, tt, 1.08 V
+     - 24.5
+     - 20,715
+   * - checkerboard, ff, sf and tt at 1.32 V
+     - 23.7, 26.8 and 26.4
+     - 21,290, 22,078 and 21,785
+   * - wake, tt
+     - 15.5
+     - 13,918
+   * - access, tt and ss, 1.08 V, -20 C
+     - 8.3 and 8.1
+     - 7,576 (tt)
+   * - active, tt
+     - 8.5
+     - 7,030
+   * - sleep_high, tt
+     - 1.4
+     -
+
+Each Newton iteration takes about 19 ms, as on the schematic array, and
+the number of time points stays within 3% of the schematic runs.
+
 Budget
 ------
 
@@ -154,6 +193,9 @@ takes 40.1 minutes against the 40 in proportion to its length. The CI wall
 time on an idle machine was not measured in this change; the estimate above
 (at least 69 minutes) misses the 60-minute target. Both stay in
 ``signoff/pending`` under ``sim-time-budget``.
+
+The landing CI run of the commit after 5967d51 (the schematic array) took
+70.3 minutes (4,219 s) on the machine that judged it.
 
 Four attempts to loosen the tolerance further are recorded in the design
 notes: ``reltol=1e-3`` with many options, ``itl4=100``, ``reltol=3e-4``
