@@ -850,12 +850,78 @@ sweep in its own folder under ``build/sweeps``:
    signoff sim signoff/arbos.toml checkerboard -j 3 --out build/sweeps/vdd_0.95 --corner tt,ss,ff,sf,fs --at vdd=0.95 --at period_ns=50
    signoff sim signoff/arbos.toml checkerboard -j 3 --out build/sweeps/vdd_0.85 --corner tt,ss,ff,sf,fs --at vdd=0.85 --at period_ns=100
 
-Each corner keeps its own temperature and passives. The results below are
-those of the second pass (commit 5967d51, functional decks at
-``reltol=3e-4 cshunt=1e-17``), run with the target's lines one corner at a
-time.
+Each corner keeps its own temperature and passives. The first two tables
+are from the extracted array (commit 518d623, both lines of the target run
+side by side, 2026-12-26); the two after them are from the schematic array
+of the second pass (commit 5967d51), run with the target's lines one corner
+at a time. Both used the functional decks at ``reltol=3e-4 cshunt=1e-17``.
 
-.. list-table:: 0.95 V, 20 MHz
+.. list-table:: 0.95 V, 20 MHz, extracted array
+   :header-rows: 1
+
+   * - corner
+     - bit errors (of 512)
+     - smallest split (mV)
+     - WL to precharge gap (ps)
+   * - tt, 27 C
+     - 0
+     - 713
+     - 253
+   * - ss, -20 C
+     - 0
+     - 675
+     - 275
+   * - ff, 85 C
+     - 0
+     - 696
+     - 232
+   * - sf, -20 C
+     - 0
+     - 582
+     - 235
+   * - fs, 85 C
+     - stopped at 1.478 us
+     -
+     -
+
+.. list-table:: 0.85 V, 10 MHz (stretch), extracted array
+   :header-rows: 1
+
+   * - corner
+     - bit errors (of 512)
+     - smallest split (mV)
+     - WL to precharge gap (ps)
+   * - tt, 27 C
+     - 0
+     - 592
+     - 282
+   * - ss, -20 C
+     - 256
+     - -665
+     - 309
+   * - ff, 85 C
+     - stopped at 2.952 us
+     -
+     -
+   * - sf, -20 C
+     - 280
+     - -543
+     - 267
+   * - fs, 85 C
+     - 0
+     - 702
+     - 291
+
+The extracted array fails and stops where the schematic array did, with
+the same patterns: at ss every read returns 0 and SAE fires on the last
+write of each pattern, and at sf reads of odd words return their even
+neighbour. Both failures come from the input flops, whose hold time at
+0.85 V (0.362 ns at ss, 0.317 ns at sf) exceeds the 0.3 ns after which the
+benches change the inputs; the design notes give the probe and a candidate
+fix. The stops at fs, 0.95 V and ff, 0.85 V did not repeat at
+``reltol=1e-4`` on the schematic, where both runs read 0 errors.
+
+.. list-table:: 0.95 V, 20 MHz, schematic array
    :header-rows: 1
 
    * - corner
@@ -883,7 +949,7 @@ time.
      -
      -
 
-.. list-table:: 0.85 V, 10 MHz (stretch)
+.. list-table:: 0.85 V, 10 MHz (stretch), schematic array
    :header-rows: 1
 
    * - corner
@@ -911,12 +977,7 @@ time.
      - 783
      - 380
 
-The runs marked stopped ended with "timestep too small". A copy of the fs
-run at 0.95 V with ``reltol=1e-4`` was still running when this record was
-closed and has no result. At ss and 0.85 V
-every read returns 0 and SAE fires on the last write of each pattern; at sf
-reads return the neighbouring word. The design notes hold what is known of
-both. The first pass, at
+The runs marked stopped ended with "timestep too small". The first pass, at
 ``reltol=1e-3 cshunt=1e-17`` on commit c432e8f, reached the end of the
 0.95 V sweep at ff alone (0 errors, 773 mV, 241 ps) and stopped with
 "timestep too small" at the other four corners and at tt and ff at 0.85 V;

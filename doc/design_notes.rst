@@ -330,16 +330,45 @@ Checkerboard at 0.85 V fails at ss and sf
 
 The 0.85 V, 10 MHz checkerboard at ss, -20 C (``signoff sim
 signoff/arbos.toml checkerboard --corner ss --at vdd=0.85 --at
-period_ns=100``, schematic, commit 5967d51) ran to its end with 256 of 512
-bits wrong. Every read returned 0 on every bit, the last read of each
-pattern returned F0F0, and SAE fired on the last write of each pattern,
-which no read cycle does. The same run at tt passes with 0 errors. The
-cause has not been found yet: the run saved only the bench's usual
-vectors, which do not include the sense amplifiers' output latches or the
-SAE latch. At sf, -20 C the same sweep read 264 of 512 bits wrong
-with a different pattern: 17 reads returned the word of the neighbouring
-address (a read of word 1 returned word 0's 5555), which points at the
-address path, A0 first, rather than at the sense amplifiers. Both cases
-stand in ``signoff/pending`` under ``sweeps``. This is the specification's
-stretch supply, below its 0.95 V range, and the 0.95 V sweep passes at
-both corners.
+period_ns=100``) read 256 of 512 bits wrong, on the schematic array
+(commit 5967d51) and on the extracted array (commit 518d623) alike. Every
+read returned 0, the last read of each pattern returned F0F0, and SAE fired
+on the last write of each pattern. At sf, -20 C the same sweep read 264
+(schematic) and 280 (extracted) bits wrong, most of them reads of an odd
+word that returned its even neighbour. The run at tt passes.
+
+The cause is the hold time of the input flops. The master of
+``arbos_inreg`` stays open to a falling bit until CK rises, and CK comes
+two buffer stages after CLK. At 0.85 V the second stage is slow, and the
+flop's own hold search (``signoff sim signoff/arbos.toml inreg_timing
+--corner ss,sf,tt --at vdd=0.85``, schematic, commit e3c5d9e) needs
+0.362 ns for a falling bit at ss, 0.317 ns at sf and 0.248 ns at tt, while
+the benches change every input 0.3 ns after the edge. A probe of the ss run
+shows CK rising 660 ps after the edge and the A0 flop's master flipping to
+0.84 V when the pin falls at 287 ps. At ss every 1 that was written is
+followed by a falling data pin, so every write stored 0000; at each
+pattern's last write WE falls, so the flop took a read, which is the SAE
+pulse seen, and word 15 kept its start value F0F0. At sf only the address
+flops lost their bit (A0 after every odd address, A1 and A2 after 3, 7 and
+11).
+
+The stated 0.3 ns hold is characterised from 0.95 to 1.32 V, the
+specification's supply range, and holds there at every corner (rows
+``input_setup`` and ``input_hold``). At the 0.85 V stretch supply the
+macro needs 0.37 ns. A candidate fix, tried on the schematic in a copy,
+doubles the CK driver's PMOS (8 um) and halves the flop's input PMOS
+(0.3 um). It brings the falling-bit hold at ss, 0.85 V to 0.253 ns and ran
+the ss checkerboard at 0.85 V to the end with 0 errors in 512 bits
+(``reltol=1e-4``); at sf and tt only the first pattern was run with it,
+with 0 errors in 256 bits. It also moves CK, and with it the word line,
+about 76 ps earlier at tt, which the WL to precharge gap at ff, -20 C,
+1.32 V (133.9 ps on the extracted array against the 100 ps row) may not
+absorb, so it was not taken before the corners are run again with it. The
+row ``sweeps`` stays in ``signoff/pending`` until then.
+
+Two simulator stops of the sweeps were run again on the schematic with
+``reltol=1e-4`` (node shunt kept) and did not repeat: the checkerboard at
+ff, 0.85 V, 10 MHz read 0 errors in 512 bits (split 701 mV, gap 322 ps,
+54,842 time points), and at fs, 0.95 V, 20 MHz 0 errors in 512 bits (split
+870 mV, gap 333 ps, 38,287 time points). The circuit works there, and the
+stop is the simulator's at ``3e-4``.

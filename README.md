@@ -53,7 +53,9 @@ characterised at ss, -20 C, 0.95 V, where the searches of the `inreg_timing`
 bench need 0.257 ns of setup (EN) and 0.243 ns of hold (D and WE), and the
 rows `input_setup` and `input_hold` hold them to 0.3 ns at every corner at
 0.95 and 1.32 V (schematic). Every whole-macro bench changes its inputs
-exactly 0.3 ns after the edge. SLEEP goes to the sequencer's library flops,
+exactly 0.3 ns after the edge. Below the supply range the hold grows: at
+the 0.85 V stretch supply a falling bit needs 0.362 ns at ss and 0.317 ns
+at sf, -20 C (design notes). SLEEP goes to the sequencer's library flops,
 which the kit's flow times with SLEEP arriving up to 4 ns after CLK. The
 input pins drive transistor gates only, so the host may keep any level on
 them during sleep. CLK must run for four cycles after SLEEP rises and may
