@@ -293,6 +293,27 @@ back the old edge rate. The same access run then gave a gap of 187.3 ps and
 a split of 882.9 mV (778.8 mV before), and at ff, -20 C 161.1 ps (1.08 V)
 and 133.9 ps (1.32 V, schematic 143.1 ps), all with 0 errors.
 
+Timestep too small at ss on the extracted array
+-----------------------------------------------
+
+The CI run of commit 574e6f2 (``.ci/run`` on a clean clone), the first with
+the extracted array in every whole-macro run, lost two runs at
+``reltol=3e-4 cshunt=1e-17``: the checkerboard at ss, 1.08 V stopped with
+'timestep too small' at 1.132 us and the wake bench at ss at 132.3 ns. The
+node named is again the reset buffer's. The same settings had run both
+benches at ss on the schematic array, and every other corner on the
+extracted one. The checkerboard and wake decks now run at ``reltol=1e-4``
+without the shunt, the setting of the access bench, which ran every
+whole-macro bench at every corner in the second CI run of 2026-12-25. The
+two lost runs were run again at that setting (``signoff sim
+signoff/arbos.toml checkerboard --corner ss --at vdd=1.08 --at
+period_ns=20`` and ``signoff sim signoff/arbos.toml wake --corner ss``,
+extracted array). Both ran to the end. The checkerboard read 0 errors in
+512 bits, with a smallest split of 805 mV and a WL to precharge gap of
+225 ps, in 30,975 time points (2,277 s on a shared machine). The wake bench
+reached READY in 100.0 ns and read 0 errors in 528 bits, in 19,191 time
+points (1,479 s). The other corners are run at the new setting by CI.
+
 Sense-amplifier bench fails at ss, -20 C, 0.95 V
 ------------------------------------------------
 

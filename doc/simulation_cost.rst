@@ -20,14 +20,24 @@ Settings
      - integration and tolerance
      - node shunt
      - step limit
-   * - checkerboard, wake, active, sleep, sleep_high
+   * - active, sleep, sleep_high
      - gear, ``reltol=3e-4``
      - ``cshunt=1e-17`` (0.01 fF on every node)
+     - 200 ps
+   * - checkerboard, wake
+     - gear, ``reltol=1e-4``
+     - none
      - 200 ps
    * - access
      - gear, ``reltol=1e-4``
      - none
      - 100 ps
+
+The checkerboard and wake decks went back to ``reltol=1e-4`` after two of
+their runs at ss stopped at ``3e-4`` on the extracted array (design notes,
+"Timestep too small at ss on the extracted array"). At ``1e-4`` a
+checkerboard takes about 40% more time points than at ``3e-4`` (table
+below).
 
 Every deck uses KLU, which takes half the time of the default solver here,
 and starts every cell and VDDP from ``.ic`` values. The design notes record
@@ -196,6 +206,16 @@ time on an idle machine was not measured in this change; the estimate above
 
 The landing CI run of the commit after 5967d51 (the schematic array) took
 70.3 minutes (4,219 s) on the machine that judged it.
+
+``.ci/run`` on a clean clone of commit 574e6f2 (extracted array, functional
+decks at ``reltol=3e-4``), run alone on the eight cores with ``time`` and an
+empty HOME, took 74.7 minutes of wall time and 565.8 CPU-minutes (user
+560.6, system 5.2). It ended SIGNOFF PASS for the drawn array and SIGNOFF
+FAIL for the macro, because the two runs at ss named above stopped; every
+row that was measured was met. The settings of the next commit, which take
+those two decks to ``reltol=1e-4``, add an estimated 100 to 130
+CPU-minutes, about 13 to 16 minutes of wall time, and were not timed in a
+whole CI run.
 
 Four attempts to loosen the tolerance further are recorded in the design
 notes: ``reltol=1e-3`` with many options, ``itl4=100``, ``reltol=3e-4``
