@@ -374,18 +374,61 @@ flops lost their bit (A0 after every odd address, A1 and A2 after 3, 7 and
 11).
 
 The stated 0.3 ns hold is characterised from 0.95 to 1.32 V, the
-specification's supply range, and holds there at every corner (rows
-``input_setup`` and ``input_hold``). At the 0.85 V stretch supply the
-macro needs 0.37 ns. A candidate fix, tried on the schematic in a copy,
-doubles the CK driver's PMOS (8 um) and halves the flop's input PMOS
-(0.3 um). It brings the falling-bit hold at ss, 0.85 V to 0.253 ns and ran
-the ss checkerboard at 0.85 V to the end with 0 errors in 512 bits
-(``reltol=1e-4``); at sf and tt only the first pattern was run with it,
-with 0 errors in 256 bits. It also moves CK, and with it the word line,
-about 76 ps earlier at tt, which the WL to precharge gap at ff, -20 C,
-1.32 V (133.9 ps on the extracted array against the 100 ps row) may not
-absorb, so it was not taken before the corners are run again with it. The
-row ``sweeps`` stays in ``signoff/pending`` until then.
+specification's supply range, and held there at every corner (rows
+``input_setup`` and ``input_hold``), but the stretch supply needs 0.36 ns.
+A first candidate fix doubled the CK driver's PMOS and halved the flop's
+pin PMOS. It brought the hold at ss, 0.85 V to 0.253 ns, but it also moved
+CK, and with it the word line, about 76 ps earlier at tt, which the WL to
+precharge gap at ff, -20 C, 1.32 V (133.9 ps against the 100 ps row) might
+not absorb.
+
+The fix taken delays the data instead of the clock. The pin PMOS of the
+master (``xmdp``) is narrower and longer, so a falling bit charges M1 later,
+and CK, the word line and the clock to Q stay where they were (1.2298 ns at
+ss, 0.85 V, against 1.2297 ns). The setup of A, D and WE grows by the same
+delay, and the EN setup at 0.95 V, which passes through the AND with READY
+first, binds. Four sizes were searched (``signoff sim signoff/arbos.toml
+inreg_timing --corner ss,sf --at vdd=0.85,0.95``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin PMOS W/L (um)
+     - hold at 0.85 V, ss and sf (ns)
+     - hold at 0.95 V, ss (ns)
+     - EN setup at 0.95 V, ss (ns)
+   * - 0.60/0.13 (before)
+     - 0.362, 0.317
+     - 0.243
+     - 0.257
+   * - 0.30/0.13
+     - 0.297, 0.288
+     - not run
+     - not run
+   * - 0.30/0.20
+     - 0.270, 0.253
+     - 0.169
+     - 0.242
+   * - 0.30/0.22 (taken)
+     - 0.259, 0.245
+     - 0.159
+     - 0.255
+   * - 0.30/0.25
+     - 0.239, 0.230
+     - 0.144
+     - 0.275
+   * - 0.30/0.30
+     - 0.202, 0.206
+     - 0.113
+     - 0.308
+
+0.30/0.22 um leaves about 40 ps of margin on both sides of the stated
+0.3 ns: 41 ps of hold at ss, 0.85 V and 45 ps of setup at ss, 0.95 V. With
+it the 0.85 V, 10 MHz checkerboard on the extracted array (``signoff sim
+signoff/arbos.toml checkerboard --corner tt,ss,ff,sf,fs --at vdd=0.85 --at
+period_ns=100``, ``reltol=1e-4``) read 0 errors in 512 bits at every
+corner, with the smallest split 454 mV at sf and the smallest WL to
+precharge gap 259 ps at sf (Corner crossings and supply sweeps).
 
 Two simulator stops of the sweeps were run again on the schematic with
 ``reltol=1e-4`` (node shunt kept) and did not repeat: the checkerboard at

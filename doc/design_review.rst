@@ -219,9 +219,14 @@ first whole-macro runs. Every figure below is from the schematic.
      - minor
      - Setup and hold of A, D, WE and EN are stated as 0.3 ns each at the
        pins. They were characterised at ss and ff, 0.95 and 1.32 V, -20 and
-       85 C, and are worst at ss, -20 C, 0.95 V: setup 0.257 ns (EN,
+       85 C, and were worst at ss, -20 C, 0.95 V: setup 0.257 ns (EN,
        margin 0.043 ns) and hold 0.243 ns (D and WE, margin 0.057 ns).
        Every whole-macro bench changes its inputs 0.3 ns after the edge.
+       The 0.85 V sweep later failed at ss and sf on a 0.36 ns hold, and
+       the flop's pin PMOS was made narrower and longer: hold 0.259 ns at
+       ss, 0.85 V, 0.159 ns at ss, 0.95 V, EN setup 0.255 ns at ss,
+       0.95 V (design notes, "Checkerboard at 0.85 V fails at ss and
+       sf").
      - inreg_timing: bisection of each data edge against CLK on the clock
        buffer of ``arbos_ctrl`` and the flops, rows ``input_setup`` and
        ``input_hold`` (max 0.3 ns) at every corner at 0.95 and 1.32 V;

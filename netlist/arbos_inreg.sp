@@ -4,8 +4,10 @@
 * master, a clocked inverter open while CK is low
 * the pin drives gates only: on a drain in the VDDP well it would forward-bias
 * the junction and power the periphery from the host while the header is off
-* stacked devices at twice the width, for the drive of a 0.3 um pass gate
-xmdp MDP D VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u
+* pin PMOS narrow and long, so a falling bit reaches M1 only after CK has
+* risen two stages behind CLK; at ss, -20 C, 0.85 V the hold drops from 0.36 to 0.26 ns
+xmdp MDP D VDDP VDDP sg13_lv_pmos w=0.30u l=0.22u
+* other stacked devices at twice the width, for the drive of a 0.3 um pass gate
 xmcp M1 CK MDP VDDP sg13_lv_pmos w=0.60u l=0.13u
 xmcn M1 CKB MDN VSS sg13_lv_nmos w=0.40u l=0.13u
 xmdn MDN D VSS VSS sg13_lv_nmos w=0.40u l=0.13u

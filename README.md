@@ -48,14 +48,14 @@ benches.
 | READY | output | VDD | 1 when accesses are accepted |
 
 A, D, EN and WE must be stable from 0.3 ns before to 0.3 ns after the rising
-edge of CLK, measured at the pins between the 50% points. Both times were
-characterised at ss, -20 C, 0.95 V, where the searches of the `inreg_timing`
-bench need 0.257 ns of setup (EN) and 0.243 ns of hold (D and WE), and the
-rows `input_setup` and `input_hold` hold them to 0.3 ns at every corner at
-0.95 and 1.32 V (schematic). Every whole-macro bench changes its inputs
-exactly 0.3 ns after the edge. Below the supply range the hold grows: at
-the 0.85 V stretch supply a falling bit needs 0.362 ns at ss and 0.317 ns
-at sf, -20 C (design notes). SLEEP goes to the sequencer's library flops,
+edge of CLK, measured at the pins between the 50% points, from 0.95 to
+1.32 V. The setup is worst at ss, -20 C, 0.95 V, where the `inreg_timing`
+bench needs 0.255 ns (EN), and the rows `input_setup` and `input_hold` hold
+both times to 0.3 ns at every corner at 0.95 and 1.32 V. The hold also
+covers the 0.85 V stretch supply, where a falling bit of A, D or WE needs
+0.259 ns at ss, -20 C, but EN needs 0.41 ns of setup there (schematic,
+design notes). Every whole-macro bench changes its inputs exactly 0.3 ns
+after the edge. SLEEP goes to the sequencer's library flops,
 which the kit's flow times with SLEEP arriving up to 4 ns after CLK. The
 input pins drive transistor gates only, so the host may keep any level on
 them during sleep. CLK must run for four cycles after SLEEP rises and may
