@@ -37,9 +37,12 @@ STEP = "200p"
 # tolerance: at 1e-3 the sense amplifiers' output latches stopped the runs even
 # with the node shunt; the access bench times edges and keeps 1e-4, which is
 # within 1% of a 1e-5 reference. On the extracted array the checkerboard and
-# wake runs at ss stopped at 3e-4, so they take 1e-4 as well
+# wake runs at ss stopped at 3e-4, so they take 1e-4 as well, with twice the
+# default truncation-error factor: the Newton solve stays as tight and the
+# steps grow, for a fifth fewer time points
 LOOSE = "reltol=3e-4 cshunt=1e-17"
-OPTIONS = {"access": "reltol=1e-4", "checkerboard": "reltol=1e-4", "wake": "reltol=1e-4"}
+FUNCTIONAL = "reltol=1e-4 trtol=14"
+OPTIONS = {"access": "reltol=1e-4", "checkerboard": FUNCTIONAL, "wake": FUNCTIONAL}
 
 # pins whose current the sleep_high bench measures through its sense sources
 PINS = ["clk", "sleep", "reset_n", "en", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]

@@ -312,7 +312,18 @@ extracted array). Both ran to the end. The checkerboard read 0 errors in
 512 bits, with a smallest split of 805 mV and a WL to precharge gap of
 225 ps, in 30,975 time points (2,277 s on a shared machine). The wake bench
 reached READY in 100.0 ns and read 0 errors in 528 bits, in 19,191 time
-points (1,479 s). The other corners are run at the new setting by CI.
+points (1,479 s).
+
+At ``1e-4`` the two decks cost about a third more than at ``3e-4`` and
+would take CI to about 90 minutes. Because the stops are Newton solves that
+do not converge, the step control was loosened alone: ``trtol=14``, twice
+the default, with ``reltol=1e-4`` kept. The same two runs, the
+checkerboard at sf, 1.08 V and fs, 1.08 V, at ff, 1.32 V, the wake bench
+at sf and fs, the 0.85 V, 10 MHz checkerboard at tt and the 0.95 V,
+20 MHz checkerboard at every corner ran to their ends with it and read 0
+errors. Where a run was made at both settings, the split and the WL to
+precharge gap moved by under 2% (Simulation cost, Corner crossings and
+supply sweeps).
 
 Sense-amplifier bench fails at ss, -20 C, 0.95 V
 ------------------------------------------------

@@ -25,7 +25,7 @@ Settings
      - ``cshunt=1e-17`` (0.01 fF on every node)
      - 200 ps
    * - checkerboard, wake
-     - gear, ``reltol=1e-4``
+     - gear, ``reltol=1e-4 trtol=14``
      - none
      - 200 ps
    * - access
@@ -37,7 +37,11 @@ The checkerboard and wake decks went back to ``reltol=1e-4`` after two of
 their runs at ss stopped at ``3e-4`` on the extracted array (design notes,
 "Timestep too small at ss on the extracted array"). At ``1e-4`` a
 checkerboard takes about 40% more time points than at ``3e-4`` (table
-below).
+below). ``reltol`` sets both the Newton convergence test and, through the
+truncation-error factor ``trtol``, the step control. The stops came from
+Newton solves, so these two decks keep the tight ``reltol`` and double
+``trtol`` from its default of 7, which lets the steps grow and saves about
+a fifth of the time points.
 
 Every deck uses KLU, which takes half the time of the default solver here,
 and starts every cell and VDDP from ``.ic`` values. The design notes record
@@ -47,8 +51,10 @@ and "Step limit: timestep too small during wake-up at sf").
 Tolerance against a tighter run
 -------------------------------
 
-Each comparison below holds the circuit fixed and changes the tolerance
-alone. All are schematic runs.
+Each comparison below changes the tolerance alone, except where a row
+names another circuit. Rows that name the extracted array ran on it, the
+others on the schematic array. Times in seconds are of one run on a machine
+running six to eight simulations.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +101,53 @@ alone. All are schematic runs.
      - ``reltol=3e-4 cshunt=1e-17``
      - t_ready 99.9 and 100.1 ns, 0 errors in 528 bits
      - 13,952 and 13,956
+   * - checkerboard, ss, 1.08 V, extracted array (commit bc2a3ca)
+     - ``reltol=1e-4``
+     - 0 errors in 512 bits, split 805.4 mV, gap 225.2 ps; 2,277 s
+     - 30,975
+   * - the same
+     - ``reltol=1e-4 trtol=14``
+     - 0 errors in 512 bits, split 813.6 mV (+1.0%), gap 225.5 ps
+       (+0.1%); 1,867 s
+     - 24,472
+   * - wake, ss, extracted array (commit bc2a3ca)
+     - ``reltol=1e-4``
+     - t_ready 100.01 ns, 0 errors in 528 bits, split 805.3 mV, gap
+       225.4 ps; 1,479 s
+     - 19,191
+   * - the same, with the input flop of commit 1b0116f
+     - ``reltol=1e-4 trtol=14``
+     - t_ready 100.02 ns, 0 errors in 528 bits, split 812.4 mV (+0.9%),
+       gap 229.2 ps (+1.7%); 1,379 s
+     - 15,668
+   * - checkerboard, sf, 1.08 V (the signoff notes, schematic array)
+     - ``reltol=1e-4``
+     - 0 errors in 512 bits; 2,004 s
+     - 31,018
+   * - checkerboard, sf, 1.08 V, extracted array, input flop of commit
+       1b0116f
+     - ``reltol=1e-4 trtol=14``
+     - 0 errors in 512 bits, split 727.7 mV, gap 205.4 ps; 2,123 s
+     - 24,787
+   * - checkerboard, fs, 1.08 V and ff, 1.32 V, the same circuit
+     - ``reltol=1e-4 trtol=14``
+     - 0 errors in 512 bits; split 879.1 and 991.7 mV, gap 226.8 and
+       170.6 ps; 1,717 and 1,732 s
+     - 22,708 and 23,995
+   * - wake, fs, the same circuit
+     - ``reltol=1e-4 trtol=14``
+     - t_ready 99.94 ns, 0 errors in 528 bits; 1,075 s
+     - 14,722
+   * - checkerboard, 0.85 V, 10 MHz, tt, extracted array, input flop of
+       commit 1b0116f
+     - ``reltol=1e-4``
+     - 0 errors in 512 bits, split 585.8 mV, gap 274.9 ps; 3,412 s
+     - 55,757
+   * - the same
+     - ``reltol=1e-4 trtol=14``
+     - 0 errors in 512 bits, split 596.9 mV (+1.9%), gap 279.1 ps
+       (+1.5%); 2,826 s
+     - 49,290
    * - checkerboard, 0.85 V, 10 MHz, tt (circuit of commit c432e8f)
      - ``reltol=1e-4`` against ``3e-4 cshunt=1e-17``
      - 0 errors in both; split 669.5 mV and gap 350.1 ps at ``3e-4``
