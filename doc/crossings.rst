@@ -855,7 +855,9 @@ are from the extracted array with the input flop's longer pin PMOS (design
 notes, "Checkerboard at 0.85 V fails at ss and sf"), five runs side by side
 on a copy of the tree that became commit 1b0116f. The 0.85 V runs used
 the checkerboard deck at ``reltol=1e-4``, and the 0.95 V runs the same
-deck with ``trtol=14`` (Simulation cost).
+deck with ``trtol=14`` (Simulation cost). The 0.95 V run at tt was
+stopped by a machine restart and repeated on its own on a clone of commit
+d9d81ca (2,065 s, 32,994 time points).
 
 .. list-table:: 0.95 V, 20 MHz, extracted array, input flop of commit 1b0116f
    :header-rows: 1
@@ -865,9 +867,9 @@ deck with ``trtol=14`` (Simulation cost).
      - smallest split (mV)
      - WL to precharge gap (ps)
    * - tt, 27 C
-     - TT95E
-     - TT95S
-     - TT95G
+     - 0
+     - 701
+     - 249
    * - ss, -20 C
      - 0
      - 668

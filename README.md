@@ -173,8 +173,8 @@ make sweeps          # outside CI: the checkerboard at 0.95 V, 20 MHz and 0.85 V
 ```
 
 `make checkerboard` is one whole-macro transient on one thread and takes
-about 35 minutes (the same deck at ss, 1.08 V took 38 minutes on a machine
-running seven other simulations). `.ci/run` installs missing system tools with apt and the
+about 30 minutes (1,781 s of simulation and 29.7 minutes in all on
+2026-12-26, with one other simulation on the machine). `.ci/run` installs missing system tools with apt and the
 Python packages of `requirements.txt` (KLayout's Python module among them)
 into `build/venv`, then runs `make test`.
 
