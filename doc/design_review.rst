@@ -27,8 +27,8 @@ First review
      - blocker
      - Positive-edge input flops (``arbos_inreg``). Inputs change only at the
        rising edge.
-     - checkerboard: every input changes 0.2 ns after the edge, right after
-       the hold time; ``bit_errors`` at every corner.
+     - checkerboard: every input changes 0.3 ns after the edge, exactly the
+       stated hold time (T2); ``bit_errors`` at every corner.
    * - O2
      - The read WL was ended through WLEN, which also fed SAE, so SAE could
        fire on writes and overwrite Q.

@@ -270,8 +270,52 @@ those two decks to ``reltol=1e-4``, add an estimated 100 to 130
 CPU-minutes, about 13 to 16 minutes of wall time, and were not timed in a
 whole CI run.
 
-Four attempts to loosen the tolerance further are recorded in the design
+``.ci/run`` on a clean clone of commit db68620 (functional decks at
+``reltol=1e-4 trtol=14``), run with ``time`` and an empty HOME, took 92.6
+minutes of wall time and 651.6 CPU-minutes (user 645.4, system 6.2). It
+ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro,
+with only ``model_access`` open. The machine was not idle: up to three
+block simulations of under two minutes each and one 14-minute model run
+on one thread ran beside it, about 30 CPU-minutes in all. The runs of
+that CI took these times on one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time points
+     - simulation time (s)
+   * - checkerboard, 50 MHz, 1.08 and 1.32 V
+     - 11 (ten corners and tt, 1.2 V)
+     - 22,451 to 25,658
+     - 1,934 to 2,397
+   * - checkerboard, 0.85 V, 10 MHz (stretch)
+     - 1 (tt)
+     - 49,290
+     - 3,400
+   * - wake
+     - 5
+     - 15,201 to 15,668
+     - 1,199 to 1,312 (tt, ss, ff)
+   * - access
+     - 3
+     - 7,223 to 7,585
+     - 548 to 569 (ss)
+
+Every checkerboard at 50 MHz takes 32 to 40 CPU-minutes against the
+20-minute budget, and the whole CI takes 92.6 minutes against the 90 of
+the end of the extracted-array work, with the 120 minutes that a landing
+allows still 27 minutes away. The whole-macro runs that start last (the
+wake runs at sf and fs, the access runs and the active run) set the end,
+because the 0.85 V run and the ten checkerboards hold every core for the
+first 35 to 57 minutes. Both stay in ``signoff/pending`` under
+``sim-time-budget``.
+
+Five attempts to loosen the tolerance further are recorded in the design
 notes: ``reltol=1e-3`` with many options, ``itl4=100``, ``reltol=3e-4``
-without the node shunt, and ``reltol=1e-3`` with the node shunt. The first
-three stopped with "timestep too small"; the fourth ran some of the runs in
-half the time points and stopped three others.
+without the node shunt, ``reltol=1e-3`` with the node shunt, and
+``reltol=3e-4`` with the node shunt. The first three stopped with
+"timestep too small"; the fourth ran some of the runs in half the time
+points and stopped three others; the fifth stopped two runs at ss once the
+array was extracted. ``trtol=14`` at ``reltol=1e-4`` is the setting kept.

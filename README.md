@@ -64,56 +64,56 @@ then stop.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this repository
-at commit 574e6f2 on 2026-12-26, the first run with the extracted array in
-every whole-macro bench, unless a row names another run.
-`signoff run signoff/arbos_array.toml` ended SIGNOFF PASS.
-`signoff run signoff/arbos.toml` ended SIGNOFF FAIL, because two runs at ss
-(the checkerboard at 1.08 V and the wake bench) stopped with "timestep too
-small"; every row that was measured was met, and the model row is pending.
-Those two decks now run at a tighter tolerance (design notes), and the two
-runs were repeated alone; a whole CI run of that setting has not been made.
-**Extracted** marks a figure from the extracted bitcell, switch or array,
-with the rest of the macro (periphery, sequencer) simulated from its
+at commit db68620 on 2026-12-26, run with `time` and an empty HOME (92.6
+minutes of wall time on eight cores), unless a row names another run.
+`signoff run signoff/arbos_array.toml` ended SIGNOFF PASS and `signoff run
+signoff/arbos.toml` ended SIGNOFF OPEN: every row was met except
+`model_access`, whose model is not built yet and stands in the pending
+list. **Extracted** marks a figure from the extracted bitcell, switch or
+array, with the rest of the macro (periphery, sequencer) simulated from its
 netlists with the floorplan's wire loads, which signoff reports as "met on
 the schematic". **Schematic** marks a figure with no drawn block in it.
 "Worst" is the worst value over the runs that the row names.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | nine of the ten runs; ss, 1.08 V stopped (above) | extracted |
+| checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | all ten runs, five corners at 1.08 and 1.32 V | extracted |
 | function at typical, bit errors (512 bits) | 0 | 0 | tt, 1.2 V, 27 C | extracted |
 | checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 | tt | extracted |
 | read access time, clock edge to sense output | 5 ns | 2.48 ns | ss, 1.08 V, 85 C | extracted |
-| sleep release to READY | 120 ns | 99.95 ns | four of five corners; ss stopped (above) | extracted |
-| pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | four of five corners; ss stopped (above) | extracted |
-| active current, 50 MHz, alternating read and write | 120 uA | 80.2 uA | tt | extracted |
-| sleep current | 3 uA (stretch 1.5 uA) | 0.67 uA | ff, 1.32 V, 85 C | extracted |
+| sleep release to READY | 120 ns | 100.02 ns | ss; all five corners | extracted |
+| pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | all five corners | extracted |
+| active current, 50 MHz, alternating read and write | 120 uA | 80.1 uA | tt | extracted |
+| sleep current | 3 uA (stretch 1.5 uA) | 0.674 uA | ff, 1.32 V, 85 C | extracted |
 | read SNM over the 25 mV floor, mean of 200 samples | 0 mV | 138.9 mV | fs, 85 C, 0.95 V | extracted |
 | read SNM margin sigma over mean | 0.25 | 0.080 | fs, 85 C, 0.95 V | extracted |
 | write current I_W at the collapse level, mean of 200 samples | 0 uA | 22.1 uA | ss, -20 C, 0.95 V | extracted |
 | I_W sigma over mean | 0.25 | 0.097 | ss, -20 C, 0.95 V | extracted |
 | hold SNM over the floor at the collapse level, mean | 0 mV | 220.6 mV | fs, 85 C, 0.95 V | extracted |
 | hold margin sigma over mean | 0.25 | 0.043 | fs, 85 C, 0.95 V | extracted |
+| model read access time against the extracted macro | 15% | not built | tt | model |
 | sequencer: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | sequencer: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 5.39 ns, 0.136 ns, 0 | kit flow, slow and fast libraries | routed sequencer |
+| sequencer leakage, from its library | none | 39.4 nW | kit flow | routed sequencer |
 | project: sense-amplifier offset sigma, 20 samples | 60 mV | 48.7 mV | tt | schematic |
 | project: sense-amplifier kickback | 40 mV | 25.8 mV | ff | schematic |
-| project: smallest bit-line split at SAE | 400 mV | 737 mV | wake and checkerboard, sf, 1.08 V | extracted |
+| project: SAE to Q at a 100 mV split | 1 ns | 0.764 ns | ss, -20 C, 0.95 V | schematic |
+| project: smallest bit-line split at SAE | 400 mV | 728 mV | checkerboard, sf, 1.08 V | extracted |
 | project: WL to precharge gap | 100 ps | 133.9 ps | access, ff, -20 C | extracted |
 | project: 4-sigma weak cell written within the assist pulse | 1 | 1 | all five corners at 0.95 and 1.32 V | extracted |
 | project: weak cell's written node over its partner's switching point as WL falls | 0 mV | 385 mV | sf, -20 C, 0.95 V | extracted |
 | project: VDDC restored before WL falls, slack | 0 ns | 4.98 ns | ss, 0.95 V | extracted |
-| project: input setup and hold needed at the pins | 0.3 ns each | 0.257 ns, 0.243 ns | ss, -20 C, 0.95 V | schematic |
-| project: sleep with every input high, VDD and pin current; VDDP | 3 uA; 0.2 V | 0.68 uA; 0.03 V | ff, 1.32 V, 85 C | extracted |
-| project: Q edges from entry edge 2 to ISO; Q bits at 1 after wake-up | 0; 0 | 0; 0 | wake, four of five corners | extracted |
+| project: input setup and hold needed at the pins | 0.3 ns each | 0.255 ns, 0.159 ns | ss, -20 C, 0.95 V | schematic |
+| project: sleep with every input high, VDD and pin current; VDDP | 3 uA; 0.2 V | 0.678 uA; 0.030 V | ff, 1.32 V, 85 C | extracted |
+| project: Q edges from entry edge 2 to ISO; Q bits at 1 after wake-up | 0; 0 | 0; 0 | wake, all five corners | extracted |
 | project: VDDC back within 5% after WA falls, drawn array | 0.45 ns | 0.376 ns | fs | extracted |
 | project: LU.b and wide-metal violations, drawn array | 0, 0 | 0, 0 | own check | drawn layout |
 
 The open items are listed in `signoff/pending`: the model, the datasheet,
-the cell-width fault, the supply sweeps at 0.85 V and the simulation-time
-budget. Runs outside CI at the crossings of the
-specification's ranges and the supply sweeps are recorded in the Corner
-crossings and supply sweeps document.
+the cell-width fault and the simulation-time budget. Runs outside CI at
+the crossings of the specification's ranges and the supply sweeps, which
+read without error at every corner at 0.95 V, 20 MHz and at 0.85 V,
+10 MHz, are recorded in the Corner crossings and supply sweeps document.
 
 ## Drawn array
 
