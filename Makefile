@@ -47,6 +47,11 @@ droop: all
 	$(PYTHON) bench/wake_droop.py 5 20p build/droop/wake_droop.sp
 	signoff sim bench/droop.toml wake_droop --corner tt --out build/droop/run
 
+# the model's cell margins at every corner at 0.95 V and both temperature ends, outside CI
+.PHONY: model-corners
+model-corners: all
+	signoff sim bench/model_corners.toml model_cells -j 4 --out build/model_corners --corner tt,ss,ff,sf,fs --at vdd=0.95 --at temp=-20,85
+
 # everything CI runs
 test: all
 	$(PYTHON) -m pytest -q tests

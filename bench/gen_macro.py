@@ -209,7 +209,8 @@ def deck(name):
         saved += [f"v(bl{c})" for c in range(BITS)]
         saved += [f"v(blb{c})" for c in range(BITS)]
     if name == "wake":
-        saved += ["v(xdut.iso)"]
+        # the header's steps, for the datasheet's wake-up plot
+        saved += ["v(xdut.iso)"] + [f"v(xdut.hdr_n{k})" for k in range(4)]
     if seq.pin_current:
         saved += ["v(xdut.vddp)"] + [f"i(vpin_{net})" for net in PINS]
     saved += ["i(vdd)", "i(vseq)"]

@@ -463,14 +463,14 @@ save v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(bl0) v(bl1)
 save v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9)
 save v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(blb0) v(blb1)
 save v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(blb8) v(blb9)
-save v(blb10) v(blb11) v(blb12) v(blb13) v(blb14) v(blb15) v(xdut.iso) i(vdd)
-save i(vseq) v(xarr.xc0_0.q) v(xarr.xc1_1.q) v(xarr.xc2_2.q) v(xarr.xc3_3.q) v(xarr.xc4_4.q) v(xarr.xc5_5.q) v(xarr.xc6_6.q)
-save v(xarr.xc7_7.q) v(xarr.xc8_8.q) v(xarr.xc9_9.q) v(xarr.xc10_10.q) v(xarr.xc11_11.q) v(xarr.xc12_12.q) v(xarr.xc13_13.q) v(xarr.xc14_14.q)
-save v(xarr.xc15_15.q)
+save v(blb10) v(blb11) v(blb12) v(blb13) v(blb14) v(blb15) v(xdut.iso) v(xdut.hdr_n0)
+save v(xdut.hdr_n1) v(xdut.hdr_n2) v(xdut.hdr_n3) i(vdd) i(vseq) v(xarr.xc0_0.q) v(xarr.xc1_1.q) v(xarr.xc2_2.q)
+save v(xarr.xc3_3.q) v(xarr.xc4_4.q) v(xarr.xc5_5.q) v(xarr.xc6_6.q) v(xarr.xc7_7.q) v(xarr.xc8_8.q) v(xarr.xc9_9.q) v(xarr.xc10_10.q)
+save v(xarr.xc11_11.q) v(xarr.xc12_12.q) v(xarr.xc13_13.q) v(xarr.xc14_14.q) v(xarr.xc15_15.q)
 tran 20p $&tstop 0 200p
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.pre_n) v(xdut.vddp) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(blb8) v(blb9) v(blb10) v(blb11) v(blb12) v(blb13) v(blb14) v(blb15) v(xdut.iso) i(vdd) i(vseq) v(xarr.xc0_0.q) v(xarr.xc1_1.q) v(xarr.xc2_2.q) v(xarr.xc3_3.q) v(xarr.xc4_4.q) v(xarr.xc5_5.q) v(xarr.xc6_6.q) v(xarr.xc7_7.q) v(xarr.xc8_8.q) v(xarr.xc9_9.q) v(xarr.xc10_10.q) v(xarr.xc11_11.q) v(xarr.xc12_12.q) v(xarr.xc13_13.q) v(xarr.xc14_14.q) v(xarr.xc15_15.q)
+wrdata macro.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.pre_n) v(xdut.vddp) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(blb8) v(blb9) v(blb10) v(blb11) v(blb12) v(blb13) v(blb14) v(blb15) v(xdut.iso) v(xdut.hdr_n0) v(xdut.hdr_n1) v(xdut.hdr_n2) v(xdut.hdr_n3) i(vdd) i(vseq) v(xarr.xc0_0.q) v(xarr.xc1_1.q) v(xarr.xc2_2.q) v(xarr.xc3_3.q) v(xarr.xc4_4.q) v(xarr.xc5_5.q) v(xarr.xc6_6.q) v(xarr.xc7_7.q) v(xarr.xc8_8.q) v(xarr.xc9_9.q) v(xarr.xc10_10.q) v(xarr.xc11_11.q) v(xarr.xc12_12.q) v(xarr.xc13_13.q) v(xarr.xc14_14.q) v(xarr.xc15_15.q)
 echo "$&supply" > supply.txt
 rusage all
 .endc

@@ -447,3 +447,28 @@ ff, 0.85 V, 10 MHz read 0 errors in 512 bits (split 701 mV, gap 322 ps,
 54,842 time points), and at fs, 0.95 V, 20 MHz 0 errors in 512 bits (split
 870 mV, gap 333 ps, 38,287 time points). The circuit works there, and the
 stop is the simulator's at ``3e-4``.
+
+Exchanged cell widths pass the read-SNM spread row
+--------------------------------------------------
+
+The planted fault ``cell_widths`` gives the bitcell pull-downs of 0.20 um
+and pass gates of 0.40 um, in the schematic and in the layout script, so
+the cell ratio falls from 2 to 0.5. It was expected to fail
+``rsnm_spread``. It does not. The extracted faulty cell (``signoff sim
+signoff/arbos.toml rsnm --at vdd=0.95``, run on a copy with the patch
+applied) keeps a read SNM of 118 to 207 mV at the five corners and both
+temperature ends, against 174 to 242 mV for the drawn cell, and its 200
+samples at tt, 85 C give a margin of 113.0 mV with a sigma of 11.7 mV, a
+sigma over mean of 0.103 against the row's 0.25 (0.069 for the drawn cell).
+
+The cause is the pass gate's source-follower action at 0.95 V. As the
+read lifts the node at 0, the pass gate's gate-source voltage falls with
+it, so the read disturbance settles below the partner inverter's
+switching point even with a pull-down half the pass gate's width. The
+read SNM loses about 45 mV and stays far above the 25 mV floor.
+
+The fault entry aimed at ``rsnm_spread`` stays in the configuration as a
+listed miss in ``signoff/pending``. A second entry aims the same patch at
+the project row ``model_read_fail``, the model's read-fail probability of
+one cell at 0.95 V, which moves from about 1e-50 to about 1e-25 with the
+exchanged widths (model at tt, 27 C, run on the patched copy).
