@@ -52,6 +52,22 @@ droop: all
 model-corners: all
 	signoff sim bench/model_corners.toml model_cells -j 4 --out build/model_corners --corner tt,ss,ff,sf,fs --at vdd=0.95 --at temp=-20,85
 
+# the runs behind the datasheet's plots, outside CI, into build/datasheet, then the plots
+DATASHEET := build/datasheet
+.PHONY: plots
+plots: all
+	signoff sim $(CONFIG) model --corner tt --out $(DATASHEET)/model
+	signoff sim $(CONFIG) access -j 2 --corner tt --at vdd=1.08,1.32 --at period_ns=20 --out $(DATASHEET)/access_50mhz
+	signoff sim $(CONFIG) access --corner tt --at vdd=0.95 --at period_ns=50 --out $(DATASHEET)/access_20mhz
+	signoff sim $(CONFIG) rsnm --corner fs --at vdd=0.95 --at temp=85 --samples 0 --out $(DATASHEET)/rsnm
+	signoff sim $(CONFIG) nwrite --corner ss --at vdd=0.95 --at temp=-20 --samples 0 --out $(DATASHEET)/nwrite
+	signoff sim $(CONFIG) wake --corner tt --out $(DATASHEET)/wake
+	$(PYTHON) -m venv build/venv-doc
+	build/venv-doc/bin/pip install -q -r doc/requirements.txt
+	build/venv-doc/bin/python doc/plots.py --model $(DATASHEET)/model/spec/model/tt/command.log \
+	  --access $(DATASHEET)/access_50mhz/spec/access/* $(DATASHEET)/access_20mhz/spec/access/* \
+	  --rsnm $(DATASHEET)/rsnm/spec/rsnm/* --nwrite $(DATASHEET)/nwrite/spec/nwrite/* --wake $(DATASHEET)/wake/spec/wake/tt
+
 # everything CI runs
 test: all
 	$(PYTHON) -m pytest -q tests

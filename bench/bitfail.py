@@ -24,7 +24,7 @@ import macro  # noqa: E402
 
 SUPPLIES = (0.85, 0.95, 1.08, 1.20, 1.32)
 BITS = 256
-KIT_DRIVERS = ("sg13g2_buf_4", "sg13g2_buf_8")
+KIT_DRIVERS = ("sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_inv_1")
 
 
 def tag(vdd):
@@ -74,13 +74,19 @@ def access_deck(header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", *cells, rest])
 
 
-def macro_access_ns(folder, header, netlist):
+def start_macro_read(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "access.sp").write_text(access_deck(header, netlist))
-    done = subprocess.run(["ngspice", "-b", "access.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode})")
+    log = open(folder / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "access.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish_macro_read(started, folder):
+    process, log = started
+    code = process.wait()
+    log.close()
+    if code != 0:
+        raise RuntimeError(f"ngspice failed in {folder} (exit {code})")
     run = macro.Run("access", folder=folder)
     errors, bits = run.bit_errors()
     return run.t_access_ns(), errors, bits
@@ -149,25 +155,34 @@ def main(argv):
 
     supplies = sorted(set(SUPPLIES) | {vdd})
 
-    cells = cellruns.cell_runs(netlist, header, supplies, folder / "cell")
-    sigmas = threshold_sigmas(cells.devices, kit_mismatch())
-    for runs in cells.supplies:
-        figures.update(cell_figures(runs, sigmas))
+    # the macro's read takes most of the run, so it runs on a core of its own beside the
+    # block runs
+    macro_read = start_macro_read(folder / "macro", header, netlist)
 
-    paths = pathruns.run_supplies(supplies, folder / "path", header, netlist)
-    clock_to_sae = m.AlphaPowerFit.through(supplies, [run.clock_to_sae for run in paths])
-    sae_to_q = m.AlphaPowerFit.through(supplies, [run.sae_to_q for run in paths])
-    window = m.AlphaPowerFit.through(supplies, [run.clock_to_sae - run.clock_to_wl for run in paths])
-    rate = m.AlphaPowerFit.through(supplies, [run.discharge_rate for run in paths], shape="rate")
-    for supply in supplies:
-        figures[f"t_access_model_ns_{tag(supply)}"] = 1e9 * m.access_time(clock_to_sae, sae_to_q, supply)
-        figures[f"split_model_mv_{tag(supply)}"] = 1e3 * m.split_at_sae(rate, window, supply)
+    try:
+        cells = cellruns.cell_runs(netlist, header, supplies, folder / "cell")
+        sigmas = threshold_sigmas(cells.devices, kit_mismatch())
+        for runs in cells.supplies:
+            figures.update(cell_figures(runs, sigmas))
 
-    # printed before the macro's read, which takes most of the run
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+        paths = pathruns.run_supplies(supplies, folder / "path", header, netlist)
+        clock_to_sae = m.AlphaPowerFit.through(supplies, [run.clock_to_sae for run in paths])
+        sae_to_q = m.AlphaPowerFit.through(supplies, [run.sae_to_q for run in paths])
+        window = m.AlphaPowerFit.through(supplies, [run.clock_to_sae - run.clock_to_wl for run in paths])
+        rate = m.AlphaPowerFit.through(supplies, [run.discharge_rate for run in paths], shape="rate")
+        for supply in supplies:
+            figures[f"t_access_model_ns_{tag(supply)}"] = 1e9 * m.access_time(clock_to_sae, sae_to_q, supply)
+            figures[f"split_model_mv_{tag(supply)}"] = 1e3 * m.split_at_sae(rate, window, supply)
 
-    simulated, errors, bits = macro_access_ns(folder / "macro", header, netlist)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+    except BaseException:
+        # a failed block run ends the macro's read too, which it started
+        macro_read[0].kill()
+        macro_read[0].wait()
+        raise
+
+    simulated, errors, bits = finish_macro_read(macro_read, folder / "macro")
     model_ns = 1e9 * m.access_time(clock_to_sae, sae_to_q, vdd)
     print(f"macro_bit_errors = {errors}")
     print(f"macro_bits_compared = {bits}")

@@ -112,7 +112,11 @@ First review
      - The model could not get a sigma.
      - major
      - Sigmas from device sensitivities and the kit's mismatch coefficients.
-     - model, not built yet (pending list).
+     - model: threshold-shifted copies of the extracted cell in the rsnm,
+       hold and nwrite decks at five supplies (``model/cellruns.py``); the
+       datasheet compares its sigmas with the 200-sample rows at every
+       corner (``make model-corners``). Rows ``model_access`` and
+       ``model_read_fail``.
    * - B4
      - Active current left out the keeper current during writes.
      - major

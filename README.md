@@ -13,6 +13,10 @@ devices, except the sequencer, which is SystemVerilog synthesised by Yosys to
 the kit's standard cells and simulated as transistors in the whole-macro
 benches.
 
+The datasheet, `doc/datasheet.rst`, gives the pins, timing, currents, cell
+margins, the model's bit-fail curve against VDD, the area and the planted
+faults with the run behind each figure.
+
 ## Block diagram
 
 ```
@@ -170,6 +174,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
 make checkerboard    # the main job: one checkerboard and inverse at tt, 1.2 V, 27 C, 50 MHz
 .ci/run              # installs the Python packages, builds, runs the tests and both signoff runs
 make sweeps          # outside CI: the checkerboard at 0.95 V, 20 MHz and 0.85 V, 10 MHz, every corner
+make model-corners   # outside CI: the model's cell margins at every corner, for the datasheet
+make plots           # outside CI: the runs behind the datasheet's plots, and the plots
 ```
 
 `make checkerboard` is one whole-macro transient on one thread and takes
@@ -187,7 +193,7 @@ into `build/venv`, then runs `make test`.
 | `flow/` | synthesis of the sequencer, the script that types its SPICE netlist, and its place-and-route flow (`seq_flow.sh`) |
 | `bench/` | ngspice decks and their post scripts; the whole-macro decks are typed out by `gen_macro.py`; `crossings.toml` adds the passive corners for runs outside CI |
 | `layout/` | the layout script of the array, the own LU.b and wide-metal checks, and the plot script |
-| `model/` | the RSNM, N-curve and access-time extractors |
+| `model/` | the bit-fail and access-time model, its cell and read-path runs, and the RSNM, N-curve and access-time extractors |
 | `tests/` | extractor and rule-check tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the two configurations, the locked limits copy and the pending list |
-| `doc/` | floorplan estimate, design notes, design review, simulation cost, crossings and sweeps, layout plots |
+| `doc/` | datasheet and its plots (`plots.py`), floorplan estimate, design notes, design review, simulation cost, crossings and sweeps, layout plots |
