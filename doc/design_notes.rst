@@ -472,3 +472,24 @@ listed miss in ``signoff/pending``. A second entry aims the same patch at
 the project row ``model_read_fail``, the model's read-fail probability of
 one cell at 0.95 V, which moves from about 1e-50 to about 1e-25 with the
 exchanged widths (model at tt, 27 C, run on the patched copy).
+
+Access-time model off by 5% with a quadratic fit
+------------------------------------------------
+
+The first model fitted each read-path delay as a quadratic in VDD through
+the five block runs. Its access time at tt, 1.2 V was 1.450 ns against
+1.525 ns for the extracted macro's read in the same bench (``signoff sim
+signoff/arbos.toml model --corner tt``), an error of 4.9%, although the
+block runs alone summed to 1.519 ns there. A quadratic cannot follow a
+delay that rises steeply towards the threshold, so the fit was 4 to 5% off
+at the middle supplies. Each delay is now fitted in the alpha-power form
+:math:`k V / (V - V_T)^\alpha`, and the discharge rate as
+:math:`k (V - V_T)^\alpha`, which pass within 0.2% of every block run.
+
+Model bench shadowed the model package
+--------------------------------------
+
+The bench script was first named ``bench/model.py``. The post scripts put
+``bench/`` ahead of the project root on the module path, so ``import
+model`` found the script instead of the package and failed. The script is
+``bench/bitfail.py``; the bench keeps the name ``model``.

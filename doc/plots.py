@@ -78,19 +78,24 @@ def bit_fail(figures):
 def access(figures, folders):
     figure, axes = plt.subplots(figsize=SIZE)
     vdd, value = by_supply(figures, "t_access_model_ns")
-    axes.plot(vdd, value, label="model")
-    points = [(figures_vdd(folder), printed_figures(folder / "post.log")["t_access_ns"]) for folder in folders]
-    points.append((1.2, figures["t_access_macro_ns"]))
-    axes.plot([p[0] for p in points], [p[1] for p in points], "s", label="extracted array")
+    axes.plot(vdd, value, marker="o", markersize=3, label="model, 27 C")
+    points = {27: [(1.2, figures["t_access_macro_ns"])]}
+    for folder in folders:
+        found = re.search(r"temp_(-?\d+)", folder.name)
+        temp = int(found.group(1)) if found else 27
+        points.setdefault(temp, []).append((run_vdd(folder), printed_figures(folder / "post.log")["t_access_ns"]))
+    for temp, marker in ((-20, "v"), (27, "s"), (85, "^")):
+        if temp in points:
+            axes.plot(*zip(*sorted(points[temp])), marker, label=f"extracted, {temp} C")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("read access time (ns)")
-    axes.set_title("tt, 27 C", fontsize=10)
+    axes.set_title("tt", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, "access.png")
 
 
-def figures_vdd(folder):
+def run_vdd(folder):
     return float((folder / "supply.txt").read_text().split()[0])
 
 
@@ -120,20 +125,27 @@ def ncurve(folder):
 
 
 def wake(folder):
-    names = ["v(clk)", "v(ready)", "v(xdut.vddp)"] + [f"v(xdut.hdr_n{k})" for k in range(4)]
+    names = ["v(clk)", "v(sleep)", "v(ready)", "v(xdut.vddp)"] + [f"v(xdut.hdr_n{k})" for k in range(4)]
     wave = read_wrdata(folder / "macro.dat", names)
     time = 1e9 * wave["time"]
-    end = time[np.argmax(wave["v(ready)"] > 0.5 * wave["v(ready)"].max())] + 60
+    supply = run_vdd(folder)
+    end = time[np.argmax(wave["v(ready)"] > 0.5 * supply)] + 40
     shown = time <= end
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(time[shown], wave["v(xdut.vddp)"][shown], label="VDDP", linewidth=1.6)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.2), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    upper.plot(time[shown], wave["v(xdut.vddp)"][shown], label="VDDP", linewidth=1.6)
+    upper.plot(time[shown], wave["v(sleep)"][shown], label="SLEEP", linewidth=0.9)
+    upper.plot(time[shown], wave["v(ready)"][shown], label="READY", linestyle="--")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=7)
+    upper.grid(alpha=0.3)
+
+    # header controls as stacked logic traces
     for k in range(4):
-        axes.plot(time[shown], wave[f"v(xdut.hdr_n{k})"][shown], label=f"HDR_N{k}", linewidth=0.9)
-    axes.plot(time[shown], wave["v(ready)"][shown], label="READY", linestyle="--")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("V")
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
+        lower.plot(time[shown], k + 0.8 * wave[f"v(xdut.hdr_n{k})"][shown] / supply, linewidth=1.0)
+    lower.set_yticks([k + 0.4 for k in range(4)], [f"HDR_N{k}" for k in range(4)], fontsize=7)
+    lower.set_xlabel("time (ns)")
+    lower.grid(alpha=0.3)
     save(figure, "wake.png")
 
 
