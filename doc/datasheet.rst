@@ -470,7 +470,7 @@ Wake-up
 .. image:: wake.png
 
 The wake-up above is the wake bench at tt on the extracted array, run
-outside CI on commit 6b8b461 with the header controls saved (``signoff sim
+outside CI on commit e586da1, the first to save the header controls (``signoff sim
 signoff/arbos.toml wake --corner tt``). It starts from a long sleep with
 VDDP at 0 V. After SLEEP falls, the sequencer turns the header segments on
 at four successive clock edges (HDR_N0 to HDR_N3), VDDP rises mostly on the
