@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 from model import arbos_model as m  # noqa: E402
 from model import cellruns, pathruns  # noqa: E402
+from model.decks import kit_cells  # noqa: E402
 import gen_macro  # noqa: E402
 import macro  # noqa: E402
 
@@ -45,20 +46,6 @@ def environment():
 
 # the macro's own read
 
-def kit_cells(names, netlist_text):
-    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = library.read_text()
-    cells = []
-    for name in names:
-        if re.search(rf"^\.subckt {name}\s", netlist_text, re.M | re.I):
-            continue
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise ValueError(f"{name} is not in {library}")
-        cells.append(found.group(0))
-    return cells
-
-
 def access_deck(header, netlist):
     """The access bench's deck, reaching the extracted array's nodes by their flat names."""
     text = gen_macro.deck("access")
@@ -71,7 +58,7 @@ def access_deck(header, netlist):
         raise ValueError("the access deck presets no cell of the array")
     title, rest = text.split("\n", 1)
     cells = kit_cells(KIT_DRIVERS, netlist.read_text())
-    return "\n".join([title, f".include {header}", f".include {netlist}", *cells, rest])
+    return "\n".join([title, f".include {header}", f".include {netlist}", cells, rest])
 
 
 def start_macro_read(folder, header, netlist):

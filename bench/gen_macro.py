@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from model.decks import wrap  # noqa: E402
 from sequences import BITS, SEQUENCES, WORDS  # noqa: E402
 
 TITLES = {
@@ -98,19 +100,6 @@ def carried(cycles):
                 data = cycle.data
         rows.append((address, data))
     return rows
-
-
-def wrap(line, width=100):
-    words = line.split(" ")
-    out, current = [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            out.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    out.append(current)
-    return "\n".join(out)
 
 
 def instances():

@@ -6,7 +6,6 @@ Run by signoff as a command bench from the project root:
 
 import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -15,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.access import crossings, read_wrdata  # noqa: E402
+from model.decks import clock_gates, kit_cells  # noqa: E402
 
 PERIOD = 4e-9
 SOURCE_EDGE = 100e-12
@@ -65,39 +65,6 @@ def pwl(changes, start=0):
 
 def clock_changes():
     return [t for k in range(8) for t in (edge_time(k), edge_time(k) + PERIOD / 2)]
-
-
-def kit_cells(names):
-    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = library.read_text()
-    cells = []
-    for name in names:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise ValueError(f"{name} is not in {library}")
-        cells.append(found.group(0))
-    return "\n".join(cells)
-
-
-def clock_gates(netlist, count):
-    """MOS gates equal to the clock inputs of count flops, read from the flop's own netlist."""
-    found = re.search(r"^\.subckt arbos_inreg .*?^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
-    if not found:
-        raise ValueError(f"{netlist} has no arbos_inreg")
-    lines = []
-    for line in found.group(0).splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[2].upper() not in ("CK", "CKB"):
-            continue
-        model = fields[5]
-        size = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-        width = float(size["w"].rstrip("u")) * count
-        rail = "vdd" if "pmos" in model else "0"
-        net = fields[2].lower()
-        lines.append(f"xl{net}{len(lines)} {rail} {net} {rail} {rail} {model} w={width:.4g}u l={size['l']}")
-    if not lines:
-        raise ValueError("arbos_inreg has no device on CK or CKB")
-    return lines
 
 
 def deck(offsets, header, netlist):

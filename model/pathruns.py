@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.access import crossings, read_wrdata  # noqa: E402
+from model.decks import clock_gates, kit_cells, wrap  # noqa: E402
 
 # each deck sets its own supply and never reads the header's .param vdd,
 # which is the corner's
@@ -146,49 +147,19 @@ def check_presets(wave, presets, vdd):
 
 # deck text
 
-def kit_cells(names):
-    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = library.read_text()
-    cells = []
-    for name in names:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise ValueError(f"{name} is not in {library}")
-        cells.append(found.group(0))
-    return "\n".join(cells)
-
-
-def clock_gates(netlist, count, rail):
-    """MOS gates equal to the clock inputs of count flops, read from the flop's own netlist."""
-    found = re.search(r"^\.subckt arbos_inreg .*?^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
-    if not found:
-        raise ValueError(f"{netlist} has no arbos_inreg")
-    lines = []
-    for line in found.group(0).splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[2].upper() not in ("CK", "CKB"):
-            continue
-        model = fields[5]
-        size = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-        width = float(size["w"].rstrip("u")) * count
-        supply = rail if "pmos" in model else "0"
-        net = fields[2].lower()
-        lines.append(f"xl{net}{len(lines)} {supply} {net} {supply} {supply} {model} w={width:.4g}u l={size['l']}")
-    if not lines:
-        raise ValueError("arbos_inreg has no device on CK or CKB")
-    return lines
-
-
-def wrap(line, width=100):
-    out, current = [], ""
-    for word in line.split(" "):
-        if current and len(current) + len(word) + 1 > width:
-            out.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    out.append(current)
-    return "\n".join(out)
+def transient(data, saved, stop):
+    return [
+        f".options {OPTIONS}",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 2p {1e12 * stop:.4f}p 0 {STEP_LIMIT}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} " + " ".join(saved),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
 
 
 def ic_lines(presets):
@@ -306,16 +277,7 @@ def control_deck(vdd, header, netlist):
         "",
         *ic_lines(control_presets(vdd)),
         "",
-        f".options {OPTIONS}",
-        ".control",
-        "save " + " ".join(CONTROL_SAVED),
-        f"tran 2p {1e12 * control_stop():.4f}p 0 {STEP_LIMIT}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata control.dat " + " ".join(CONTROL_SAVED),
-        "rusage all",
-        ".endc",
-        ".end",
+        *transient("control.dat", CONTROL_SAVED, control_stop()),
     ]
     return "\n".join(lines) + "\n"
 
@@ -376,16 +338,7 @@ def column_deck(vdd, header, netlist, drive, stop):
         "",
         *ic_lines(column_presets(vdd)),
         "",
-        f".options {OPTIONS}",
-        ".control",
-        "save " + " ".join(COLUMN_SAVED),
-        f"tran 2p {1e12 * stop:.4f}p 0 {STEP_LIMIT}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata column.dat " + " ".join(COLUMN_SAVED),
-        "rusage all",
-        ".endc",
-        ".end",
+        *transient("column.dat", COLUMN_SAVED, stop),
     ]
     return "\n".join(lines) + "\n"
 
