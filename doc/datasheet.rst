@@ -17,7 +17,8 @@ the periphery and sequencer simulated from their netlists and the
 floorplan's estimated wire loads (signoff reports such rows as "met on the
 schematic"). "Schematic" means that no drawn block was in the run. Unless a
 figure names another run, it comes from ``.ci/run`` on a clean clone of
-commit db68620 (2026-12-26). The model's figures come from the ``model``
+commit 2f44e25 (2026-12-26), whose figures are those of the CI run of
+commit db68620 as well. The model's figures come from the ``model``
 bench at tt (``signoff sim signoff/arbos.toml model --corner tt``) on
 commit 6b8b461. The plots are drawn by ``doc/plots.py`` from the runs that
 each caption names, which ``make plots`` repeats.

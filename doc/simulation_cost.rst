@@ -244,6 +244,20 @@ that commit's word-line driver change.
 Each Newton iteration takes about 19 ms, as on the schematic array, and
 the number of time points stays within 3% of the schematic runs.
 
+Model bench
+-----------
+
+The ``model`` bench runs at tt in CI, and again in the planted fault
+``cell_widths_model``. Its cell runs (three decks at five supplies, 0.7 s
+each) take 13 s and its read-path runs (two decks at five supplies) about
+185 s. Its own read of the extracted macro, the access sequence at
+``reltol=1e-4``, takes about 9 CPU-minutes and runs as a second ngspice
+process beside the block runs, so the bench takes 8.5 minutes of wall time
+and 11.3 CPU-minutes (``signoff sim signoff/arbos.toml model --corner tt``
+on commit 6b8b461, against 11.6 minutes with the read after the block
+runs). Because signoff runs the planted faults after every row, the
+fault's rerun of this bench adds its wall time to the end of CI.
+
 Budget
 ------
 
@@ -311,6 +325,19 @@ wake runs at sf and fs, the access runs and the active run) set the end,
 because the 0.85 V run and the ten checkerboards hold every core for the
 first 35 to 57 minutes. Both stay in ``signoff/pending`` under
 ``sim-time-budget``.
+
+``.ci/run`` on a clean clone of commit 2f44e25, which adds the model
+bench and the cell-width faults, run alone on the eight cores with
+``time`` and an empty HOME, took 89.2 minutes of wall time and 640.3
+CPU-minutes (user 633.3, system 7.0): 77.3 minutes for the rows of the
+macro, 9.5 minutes for its planted faults, and the rest for the build, the
+tests and the drawn array. It ended SIGNOFF PASS for the drawn array and
+SIGNOFF OPEN for the macro, with every row met and only the planted fault
+``cell_widths`` open. On the idle machine the CI time is within the 90
+minutes. Each checkerboard at 50 MHz still takes 26.5 to 32.7
+minutes of simulation against its 20 (44.9 for the 0.85 V run, and 17.8
+to 21.1 for the wake runs), so ``sim-time-budget`` stays in
+``signoff/pending`` for the runs.
 
 Five attempts to loosen the tolerance further are recorded in the design
 notes: ``reltol=1e-3`` with many options, ``itl4=100``, ``reltol=3e-4``

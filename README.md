@@ -68,12 +68,16 @@ then stop.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this repository
-at commit db68620 on 2026-12-26, run with `time` and an empty HOME (92.6
-minutes of wall time on eight cores), unless a row names another run.
-`signoff run signoff/arbos_array.toml` ended SIGNOFF PASS and `signoff run
-signoff/arbos.toml` ended SIGNOFF OPEN: every row was met except
-`model_access`, whose model is not built yet and stands in the pending
-list. **Extracted** marks a figure from the extracted bitcell, switch or
+at commit 2f44e25 on 2026-12-26, run alone with `time` and an empty HOME
+(89.2 minutes of wall time and 640 CPU-minutes on eight cores), unless a
+row names another run. `signoff run signoff/arbos_array.toml` ended
+SIGNOFF PASS and `signoff run signoff/arbos.toml` ended SIGNOFF OPEN: all
+49 rows were met, and the one open item is the planted fault `cell_widths`,
+which `rsnm_spread` does not catch (design notes); the same patch is
+caught by `model_read_fail`. Every figure that the CI run of commit db68620
+also made came out the same. The datasheet, `doc/datasheet.rst`, gives
+the figures in full.
+**Extracted** marks a figure from the extracted bitcell, switch or
 array, with the rest of the macro (periphery, sequencer) simulated from its
 netlists with the floorplan's wire loads, which signoff reports as "met on
 the schematic". **Schematic** marks a figure with no drawn block in it.
@@ -95,7 +99,7 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 | I_W sigma over mean | 0.25 | 0.097 | ss, -20 C, 0.95 V | extracted |
 | hold SNM over the floor at the collapse level, mean | 0 mV | 220.6 mV | fs, 85 C, 0.95 V | extracted |
 | hold margin sigma over mean | 0.25 | 0.043 | fs, 85 C, 0.95 V | extracted |
-| model read access time against the extracted macro | 15% | not built | tt | model |
+| model read access time against the extracted macro | 15% | 0.25% (1.521 ns against 1.525 ns) | tt, 1.2 V, 27 C | model and extracted |
 | sequencer: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | sequencer: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 5.39 ns, 0.136 ns, 0 | kit flow, slow and fast libraries | routed sequencer |
 | sequencer leakage, from its library | none | 39.4 nW | kit flow | routed sequencer |
@@ -112,12 +116,14 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 | project: Q edges from entry edge 2 to ISO; Q bits at 1 after wake-up | 0; 0 | 0; 0 | wake, all five corners | extracted |
 | project: VDDC back within 5% after WA falls, drawn array | 0.45 ns | 0.376 ns | fs | extracted |
 | project: LU.b and wide-metal violations, drawn array | 0, 0 | 0, 0 | own check | drawn layout |
+| project: log10 of the model's read-fail probability of one cell at 0.95 V | -40 | -49.7 | tt, 27 C | model |
 
-The open items are listed in `signoff/pending`: the model, the datasheet,
-the cell-width fault and the simulation-time budget. Runs outside CI at
-the crossings of the specification's ranges and the supply sweeps, which
-read without error at every corner at 0.95 V, 20 MHz and at 0.85 V,
-10 MHz, are recorded in the Corner crossings and supply sweeps document.
+The open items are listed in `signoff/pending`: the cell-width fault that
+`rsnm_spread` misses, and the simulation-time budget of each whole-macro
+run. Runs outside CI at the crossings of the specification's ranges and
+the supply sweeps, which read without error at every corner at 0.95 V,
+20 MHz and at 0.85 V, 10 MHz, are recorded in the Corner crossings and
+supply sweeps document.
 
 ## Drawn array
 
