@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it,
 and a second time later from the specification and the plan alone. Each
 finding below gives the failing case, its severity, the fix, and the test or
 run that covers it. Rows, benches and figures are those of the signoff
-configuration and its included limits. Every bench and row named below ran
-in ``.ci/run`` on a clean clone of commit 2f44e25, which met every row.
+configuration and its included limits. The benches and rows of CI named below
+ran in ``.ci/run`` on a clean clone of commit 2f44e25, which met every row,
+and a run outside CI is named with its command.
 Where a cover is not built yet, its item stands in the pending list.
 
 First review
