@@ -6,7 +6,6 @@ Run by signoff as a command bench from the project root:
 
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.access import crossings, read_wrdata  # noqa: E402
-from model.decks import clock_gates, kit_cells  # noqa: E402
+from model.decks import clock_gates, kit_cells, run_deck  # noqa: E402
 
 PERIOD = 4e-9
 SOURCE_EDGE = 100e-12
@@ -153,12 +152,7 @@ def judge(time, clk, data, q, vdd, test, key):
 
 def simulate(offsets, folder, header, netlist, vdd):
     """One transient with each pin's own offsets; returns {(pin, test): (clock-to-Q, pin offset)}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "timing.sp").write_text(deck(offsets, header, netlist))
-    done = subprocess.run(["ngspice", "-b", "timing.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode})")
+    run_deck(folder, "timing", deck(offsets, header, netlist))
     return read_run(folder / "timing.dat", vdd)
 
 

@@ -64,11 +64,11 @@ def preset_columns(path):
 
 
 class Run:
-    def __init__(self, bench, folder=None, period=None):
+    def __init__(self, bench, folder=None):
         folder = Path(folder) if folder else run_folder()
         self.seq = SEQUENCES[bench]()
         self.vdd = read_supply(folder)
-        self.tp = period if period else period_s()
+        self.tp = period_s()
         names = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
         names += ["i(vdd)", "i(vseq)"]
         if bench not in ("sleep", "sleep_high"):

@@ -493,3 +493,13 @@ The bench script was first named ``bench/model.py``. The post scripts put
 ``bench/`` ahead of the project root on the module path, so ``import
 model`` found the script instead of the package and failed. The script is
 ``bench/bitfail.py``; the bench keeps the name ``model``.
+
+Read-path deck: a preset on a port was ignored
+----------------------------------------------
+
+The first column deck of the model preset the sense amplifier's output Q
+with ``.ic`` on a node that is a port of ``arbos_senseamp``. ngspice
+printed a warning and went on from its own operating point, so the run
+looked valid. ``model/pathruns.py`` now presets inner nodes only, checks
+each cell's starting state, and fails the run on any "non-existent node"
+or error line in the log.

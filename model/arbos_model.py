@@ -106,11 +106,7 @@ def ln_array_fail(ln_cell, bits):
     """ln P(at least one of bits independent cells fails)."""
     if bits < 1:
         raise ValueError(f"{bits} bits")
-    if ln_cell == -math.inf:
-        return -math.inf
-    if ln_cell < math.log(1e-12):
-        return ln_cell + math.log(bits)
-    return math.log(-math.expm1(bits * math.log1p(-math.exp(ln_cell)))) if ln_cell < 0 else 0.0
+    return ln_union([ln_cell] * bits)
 
 
 def log10(ln_probability):

@@ -17,13 +17,14 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from model.arbos_model import sensitivity  # noqa: E402
+from model.decks import run_deck  # noqa: E402
 from model.ncurve import valley  # noqa: E402
 from model.snm import butterfly, read_wrdata  # noqa: E402
 
@@ -470,21 +471,14 @@ def sensitivities(values, step):
     nominal = dict(values["nominal"])
     plus = {q: {role: values[f"{role}_plus"][q] for role in ROLES} for q in quantities}
     minus = {q: {role: values[f"{role}_minus"][q] for role in ROLES} for q in quantities}
-    slope = {q: {role: (plus[q][role] - minus[q][role]) / (2.0 * step) for role in ROLES} for q in quantities}
+    slope = {q: {role: sensitivity(plus[q][role], minus[q][role], step) for role in ROLES} for q in quantities}
     return nominal, plus, minus, slope
 
 
 # runs
 
 def run_ngspice(folder, deck):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode})")
+    log = run_deck(folder, "deck", deck)
     failures = [line for line in log.splitlines() if LOG_FAILURES.search(line)]
     if failures:
         raise RuntimeError(f"ngspice reported a failure in {folder}: {failures[0].strip()}")

@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 from pathlib import Path
 
 
@@ -52,3 +53,16 @@ def wrap(line, width=100):
             current = f"{current} {word}" if current else word
     out.append(current)
     return "\n".join(out)
+
+
+def run_deck(folder, name, text):
+    """Writes folder/name.sp, runs ngspice on it there, keeps its log, and returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode})")
+    return log

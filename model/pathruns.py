@@ -7,7 +7,6 @@ Run by signoff as a command bench from the project root, optionally with the sup
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.access import crossings, read_wrdata  # noqa: E402
-from model.decks import clock_gates, kit_cells, wrap  # noqa: E402
+from model.decks import clock_gates, kit_cells, run_deck, wrap  # noqa: E402
 
 # each deck sets its own supply and never reads the header's .param vdd,
 # which is the corner's
@@ -347,14 +346,7 @@ def column_deck(vdd, header, netlist, drive, stop):
 
 def simulate(folder, name, text, saved, stop):
     """Writes and runs one deck in folder, and returns its waveforms."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {done.returncode})")
-    check_log(log, folder)
+    check_log(run_deck(folder, name, text), folder)
     return read_run(folder / f"{name}.dat", saved, stop)
 
 
