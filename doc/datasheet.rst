@@ -19,8 +19,8 @@ schematic"). "Schematic" means that no drawn block was in the run. Unless a
 figure names another run, it comes from ``.ci/run`` on a clean clone of
 commit 2f44e25 (2026-12-26), whose figures are those of the CI run of
 commit db68620 as well. The model's figures come from the ``model``
-bench at tt (``signoff sim signoff/arbos.toml model --corner tt``) on
-commit 6b8b461. The plots are drawn by ``doc/plots.py`` from the runs that
+bench at tt (``signoff sim signoff/arbos.toml model --corner tt``, run on
+the working tree of this change) unless they name another run. The plots are drawn by ``doc/plots.py`` from the runs that
 each caption names, which ``make plots`` repeats.
 
 Block diagram
@@ -301,29 +301,75 @@ row: the butterfly at fs, 85 C (read SNM 173.7 mV) and the N-curve at ss,
 Bit-fail model
 --------------
 
-The model (``model/arbos_model.py``, run as the ``model`` bench) takes
-each margin of a cell as a normal variable. Its mean is the nominal block
-run at the corner, and its sigma is the root sum of squares of each
-device's threshold sensitivity times that device's threshold sigma,
+The model (``model/arbos_model.py``, run as the ``model`` and
+``model_margins`` benches) takes each margin of a cell as a normal variable:
+each eye of the read butterfly, each eye of the hold butterfly at the
+collapse level, and I_W of each write direction. Its mean is the nominal
+block run at the corner. Its sigma is the root sum of squares of the
+margin's sensitivity to each term of the kit's mismatch model times the
+sigma of that term,
 
 .. math::
 
-   \sigma_M^2 = \sum_i \left(\frac{\partial M}{\partial V_{T,i}}\,
-   \frac{A_{VT}}{\sqrt{W_i L_i}}\right)^2
+   \sigma_M^2 = \sum_k \left(\frac{\partial M}{\partial p_k}\,
+   \sigma_{p_k}\right)^2
 
-with the kit's mismatch coefficient :math:`A_{VT}` (3.9 mV um for NMOS,
-2.2 mV um for PMOS), which is the sensitivity method of SRAM Read/Write
-Margin Enhancements Using FinFETs, Section IV-A. A cell fails a read when
-either eye of its butterfly closes, a write when I_W of either direction
-is below zero, and a hold when either eye of the hold butterfly at the
-collapse level closes. The three are taken as independent, and so are the
-256 cells. The read access time is the control path's CLK-to-SAE delay
-plus the sense amplifier's SAE-to-Q delay, each fitted through block runs
-at five supplies in the alpha-power form :math:`t = k V / (V - V_T)^\alpha`.
+The terms are those that the kit's statistical model draws for every
+device, and the bench reads their coefficients from the kit's model files.
+Threshold and mobility factor scale with the gate area, and width and
+length have a fixed sigma.
+
+.. list-table:: mismatch terms of the kit's low-voltage MOS
+   :header-rows: 1
+
+   * - term
+     - NMOS
+     - PMOS
+     - sigma of one device
+     - step of the cell runs
+   * - threshold (``delvto``)
+     - 3.9 mV um
+     - 2.2 mV um
+     - coefficient over :math:`\sqrt{WL}`
+     - 10 mV
+   * - mobility factor (``factuo``)
+     - 0.5% um
+     - 0.33% um
+     - coefficient over :math:`\sqrt{WL}`
+     - 2%
+   * - width
+     - 4 nm
+     - 4 nm
+     - coefficient
+     - 10 nm
+   * - length
+     - 2 nm
+     - 2 nm
+     - coefficient
+     - 5 nm
+
+The sensitivities are central differences between copies of the cell in
+the deck of the nominal cell, each with one term of one device raised or
+lowered by its step. The hold and write margins also take the three
+devices of the collapse switch, each varied switch setting the collapse
+level of a cell of its own, because VDDC sets both margins and the
+200-sample rows draw the switch's mismatch too. This linearisation is the
+first step of the method of SRAM Read/Write Margin Enhancements Using
+FinFETs, Section IV-A, which then searches iteratively for the most
+probable failing point without assuming Gaussian statistics. The model
+stops after the first step, so its tails are those of normal margins.
+
+A cell fails a read when either eye of its butterfly closes, a write when
+I_W of either direction is below zero, and a hold when either eye of the
+hold butterfly at the collapse level closes. The cell's fail probability
+is the union of the three, taken as independent, and so are the 256
+cells. The read access time is the control path's CLK-to-SAE delay plus
+the sense amplifier's SAE-to-Q delay, each fitted through block runs at
+five supplies in the alpha-power form :math:`t = k V / (V - V_T)^\alpha`.
 
 .. image:: bitfail.png
 
-.. list-table:: log10 of the fail probability, model, tt, 27 C
+.. list-table:: log10 of the fail probability, model, tt, 27 C, extracted cell
    :header-rows: 1
 
    * - VDD
@@ -332,55 +378,77 @@ at five supplies in the alpha-power form :math:`t = k V / (V - V_T)^\alpha`.
      - hold, one cell
      - any of 256 cells
    * - 0.85 V
-     - -40.8
-     - -16.9
-     - -176.7
-     - -14.5
+     - -39.1
+     - -15.9
+     - -148.3
+     - -13.5
    * - 0.95 V
-     - -49.7
-     - -29.2
-     - -198.9
-     - -26.8
+     - -47.1
+     - -26.5
+     - -167.2
+     - -24.1
    * - 1.08 V
-     - -62.1
-     - -54.5
-     - -247.2
-     - -52.1
+     - -57.7
+     - -45.8
+     - -205.0
+     - -43.4
    * - 1.20 V
-     - -74.5
-     - -88.2
-     - -281.4
-     - -72.1
+     - -67.4
+     - -67.2
+     - -231.2
+     - -64.6
    * - 1.32 V
-     - -87.5
-     - -136.5
-     - -277.9
-     - -85.0
+     - -76.4
+     - -89.9
+     - -235.9
+     - -74.0
 
-The probabilities are far below anything that a test could measure. They
-extrapolate a linear sensitivity to 9 sigma and beyond, and the mismatch
-of mobility, width and length is left out, so they rank the failure modes
-and the supplies and are no yield figure. Write is the first mode to fail
-at low supply at tt, and read at fs, 85 C (-36.5 for read against -42.6
-for write at 0.95 V, ``make model-corners``).
+The table comes from ``signoff sim signoff/arbos.toml model_margins
+--corner tt --at vdd=0.85,0.95,1.08,1.2,1.32`` and the curve from the ``model``
+bench at tt, both run on the working tree of this change, which give the
+same figures.
+The read figures carry a remaining error of the read sigma, about 5% eye
+by eye and 8% on the smaller eye (Accuracy against the samples), which
+would move the read-fail figure at 0.95 V from -47.1 to between -42.8 and
+-40.5. The probabilities are far below anything that a test could
+measure. They extrapolate a linear sensitivity to 8 sigma and beyond, so
+they rank the failure modes and the supplies and are no yield figure.
+Write is the first mode to fail at low supply at tt, and read at fs, 85 C
+(-34.2 for read against -37.4 for write at 0.95 V, ``make model-corners``,
+run on the working tree of this change).
 
-The project row ``model_read_fail`` holds the read-fail figure at 0.95 V,
-tt, 27 C to at most 1e-40. It is no yield need: it guards the cell's ratio,
-which the drawn cell meets at 1e-49.7, while a cell with its pull-down and
-pass-gate widths exchanged reaches 1e-25.3 (model bench on a copy with the
-planted fault) and fails it.
+The bench prints, for each supply, the mean and sigma of each eye and of
+each write direction (``rsnm_upper_mean_mv_0v95``,
+``rsnm_upper_sigma_mv_0v95`` and so on), from which each fail figure
+follows as the normal tail of the eyes against zero. At tt, 0.95 V, 27 C
+both read eyes are 210.9 mV with a sigma of 14.5 mV, a tail of 1e-47.4
+each. The bench also prints the margin of the smaller eye over the 25 mV
+floor (``rsnm_margin_mean_mv_0v95``, ``rsnm_margin_sigma_mv_0v95``, and
+``iw_mean_ua_0v95`` for I_W, whose floor is zero), which is the figure
+of the rsnm, hold and nwrite rows. Its mean is lower and its sigma smaller
+than those of either eye, because the two eyes are negatively correlated,
+so it is a comparison with the rows and not the source of the tail.
 
-The model's means and sigmas against the 200-sample rows at 0.95 V are
-below (model: ``make model-corners``, the cell runs alone at each corner
-and temperature; samples: the CI run). The means agree within about 1 mV and
-0.5 uA. The model is optimistic for the read and hold SNM, whose sigmas it
-puts 8 to 15% below the samples'. The kit also varies mobility, width and
-length, which the model leaves out, and this is the likely cause. For I_W
-it is 5 to 9% pessimistic. The bench reads I_W at a point of its sweep,
-which can step between the threshold-shifted copies and add to their
-sensitivities.
+Accuracy against the samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: mean over the floor and sigma, samples and model, 0.95 V
+The model's margins against the 200-sample rows at 0.95 V are below. Both
+means are the smaller eye (or I_W direction) over the floor, 25 mV for
+the SNM and zero for I_W, and both sigmas are that of the smaller eye.
+The samples' figures come from the CI run. Four of its points were
+obtained again on the working tree of this change, with the same figures:
+the read SNM at tt, -20 and 85 C (``signoff sim signoff/arbos.toml rsnm
+--samples 200 --corner tt --at vdd=0.95 --at temp=-20,85``), I_W at tt,
+-20 C (``nwrite`` likewise at ``--at temp=-20``) and the hold SNM at fs,
+85 C (``hold`` likewise at ``--corner fs --at temp=85``). The model's
+figures come from ``make model-corners`` (the cell runs alone at each
+corner and temperature, run on the working tree of this change). The
+means agree within about 1 mV and 0.5 uA. The hold SNM sigma is within
+5% at every point, the largest gaps being 4.7% at tt and ff, 85 C. The
+read SNM sigma of the smaller eye is 7 to 9% below the samples, and the
+I_W sigma of the smaller direction is 11 to 13% above them.
+
+.. list-table:: margin of the smaller eye over the floor, mean and sigma, samples and model, 0.95 V
    :header-rows: 1
 
    * - corner
@@ -392,78 +460,135 @@ sensitivities.
      - I_W, model
    * - tt, -20 C
      - 183.4, 11.6 mV
-     - 183.9, 10.4 mV
+     - 183.7, 10.7 mV
      - 273.4, 8.3 mV
-     - 273.5, 7.2 mV
+     - 273.4, 8.2 mV
      - 32.3, 2.63 uA
-     - 32.7, 2.84 uA
+     - 32.6, 2.96 uA
    * - tt, 85 C
      - 163.8, 11.3 mV
-     - 164.2, 10.1 mV
+     - 164.0, 10.4 mV
      - 243.9, 7.8 mV
-     - 244.0, 7.0 mV
+     - 243.9, 8.2 mV
      - 33.5, 2.31 uA
-     - 33.8, 2.42 uA
+     - 33.7, 2.57 uA
    * - ss, -20 C
      - 188.0, 11.6 mV
-     - 188.7, 10.7 mV
+     - 188.6, 10.8 mV
      - 281.8, 9.3 mV
-     - 281.6, 8.4 mV
+     - 281.5, 9.5 mV
      - 22.1, 2.14 uA
-     - 22.5, 2.33 uA
+     - 22.4, 2.41 uA
    * - ss, 85 C
      - 176.2, 11.3 mV
-     - 176.8, 10.3 mV
+     - 176.6, 10.5 mV
      - 255.7, 8.8 mV
-     - 255.7, 7.8 mV
+     - 255.6, 9.0 mV
      - 23.4, 1.89 uA
-     - 23.7, 2.00 uA
+     - 23.6, 2.09 uA
    * - ff, -20 C
      - 175.3, 11.7 mV
-     - 175.7, 10.2 mV
+     - 175.4, 10.7 mV
      - 262.1, 6.6 mV
-     - 262.8, 5.7 mV
+     - 262.6, 6.8 mV
      - 45.5, 3.14 uA
-     - 46.0, 3.35 uA
+     - 45.9, 3.52 uA
    * - ff, 85 C
      - 150.8, 11.2 mV
-     - 151.3, 9.8 mV
+     - 151.0, 10.3 mV
      - 226.3, 6.6 mV
-     - 227.1, 5.8 mV
+     - 226.8, 6.9 mV
      - 45.6, 2.67 uA
-     - 46.0, 2.83 uA
+     - 45.8, 3.02 uA
    * - sf, -20 C
      - 206.8, 11.8 mV
-     - 207.3, 10.6 mV
+     - 207.1, 10.8 mV
      - 275.2, 6.3 mV
-     - 276.2, 5.4 mV
+     - 276.1, 6.4 mV
      - 26.8, 2.37 uA
-     - 27.2, 2.57 uA
+     - 27.1, 2.66 uA
    * - sf, 85 C
      - 188.6, 11.4 mV
-     - 189.2, 10.2 mV
+     - 189.0, 10.5 mV
      - 246.4, 6.0 mV
-     - 247.2, 5.1 mV
+     - 247.0, 6.2 mV
      - 28.0, 2.08 uA
-     - 28.4, 2.20 uA
+     - 28.3, 2.32 uA
    * - fs, -20 C
      - 160.3, 11.4 mV
-     - 160.8, 10.2 mV
+     - 160.6, 10.5 mV
      - 246.1, 9.9 mV
-     - 245.3, 8.8 mV
+     - 245.3, 9.8 mV
      - 38.4, 2.88 uA
-     - 38.9, 3.08 uA
+     - 38.8, 3.22 uA
    * - fs, 85 C
      - 138.9, 11.1 mV
-     - 139.3, 9.8 mV
-     - 220.6, 9.6 mV
-     - 220.1, 8.5 mV
+     - 139.0, 10.2 mV
+     - 220.6, 9.5 mV
+     - 220.0, 9.6 mV
      - 39.1, 2.49 uA
-     - 39.5, 2.63 uA
+     - 39.4, 2.79 uA
+
+The fail figures use each eye, not the smaller one, and eye by eye the
+model agrees with the samples more closely. The table below takes each
+eye of the same samples from their curves (``python3 bench/bitfail.py
+samples BENCH FOLDER`` on the sample runs named above). The read SNM and
+I_W sigmas of the model lie between those of the samples' two eyes or
+directions, and the hold SNM sigma is 1 to 6% above them. The model puts
+the correlation of the two read eyes at -0.45, against -0.43 and -0.49 in
+the samples.
+
+.. list-table:: sigma of each eye, samples and model, 0.95 V
+   :header-rows: 1
+
+   * - margin
+     - corner
+     - samples, two eyes
+     - model, each eye
+   * - read SNM
+     - tt, -20 C
+     - 14.2, 15.2 mV
+     - 14.6 mV
+   * - read SNM
+     - tt, 85 C
+     - 13.8, 15.1 mV
+     - 14.4 mV
+   * - hold SNM
+     - fs, 85 C
+     - 11.5, 11.1 mV
+     - 11.7 mV
+   * - I_W
+     - tt, -20 C
+     - 3.57, 3.38 uA
+     - 3.45 uA
+
+The difference on the smaller eye is therefore in the shape of the joint
+distribution, which a linear model cannot follow. A normal pair with the
+samples' own eye means, sigmas and correlation gives the smaller read eye
+a sigma of 10.8 mV at tt, -20 C and 10.5 mV at 85 C, against 11.65 and
+11.32 mV measured and 10.7 and 10.4 mV from the model. Two hundred
+samples estimate a sigma to about 5%, and the two eyes of the same
+samples differ by 7 to 9%, so the remaining error of the eye sigmas is
+of that order. Its effect on the tail is large. At tt, 0.95 V, 27 C a
+read-eye sigma 5% larger moves the read-fail figure from -47.1 to -42.8,
+8% larger (the gap on the smaller eye) to -40.5, and 10% larger to -39.1.
+For I_W the model is pessimistic on the smaller direction and lies
+between the samples' two directions, so the write figures are not
+optimistic.
+
+The project row ``model_read_fail`` holds the read-fail figure at 0.95 V,
+tt, 27 C to at most 1e-40. It is no yield need: it guards the cell's
+ratio. The drawn cell meets it at 1e-47.1, about 9% of read sigma inside
+the limit, while a cell with its pull-down and pass-gate widths exchanged
+reaches 1e-24.2 and fails it (``signoff sim signoff/arbos.toml
+model_margins --corner tt`` on a copy with the planted fault, run on the
+working tree of this change). The row is judged on the ``model_margins``
+bench, the cell runs alone at 0.95 V.
 
 The model's access time at tt, 1.2 V, 27 C is 1.521 ns against
 1.525 ns for the extracted macro's own read in the same bench, an error
-of 0.25% against the row's 15% (row ``model_access``).
+of 0.24% against the row's 15% (row ``model_access``, ``model`` bench at
+tt, run on the working tree of this change).
 
 Wake-up
 -------

@@ -5,7 +5,8 @@
 
 LOG is the model bench's printed figures; the folders are bench run folders
 (an access run's post.log and supply.txt, the rsnm and nwrite curves, the wake
-run's macro.dat).
+run's macro.dat). A plot whose runs are not given is left as it is; the access
+plot needs --access.
 """
 
 import argparse
@@ -151,19 +152,26 @@ def wake(folder):
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--model", type=Path, required=True)
-    parser.add_argument("--access", type=Path, nargs="*", default=[])
-    parser.add_argument("--rsnm", type=Path, required=True)
-    parser.add_argument("--nwrite", type=Path, required=True)
-    parser.add_argument("--wake", type=Path, required=True)
+    parser.add_argument("--model", type=Path)
+    parser.add_argument("--access", type=Path, nargs="*")
+    parser.add_argument("--rsnm", type=Path)
+    parser.add_argument("--nwrite", type=Path)
+    parser.add_argument("--wake", type=Path)
     args = parser.parse_args(argv)
+    if args.access is not None and args.model is None:
+        parser.error("--access needs --model")
 
-    figures = printed_figures(args.model)
-    bit_fail(figures)
-    access(figures, args.access)
-    butterfly(args.rsnm)
-    ncurve(args.nwrite)
-    wake(args.wake)
+    if args.model:
+        figures = printed_figures(args.model)
+        bit_fail(figures)
+        if args.access is not None:
+            access(figures, args.access)
+    if args.rsnm:
+        butterfly(args.rsnm)
+    if args.nwrite:
+        ncurve(args.nwrite)
+    if args.wake:
+        wake(args.wake)
 
 
 if __name__ == "__main__":

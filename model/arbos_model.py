@@ -2,15 +2,22 @@
 
 A cell margin M (read SNM lobe, hold SNM lobe, write current I_W) is taken
 as normal. Its mean comes from the nominal block run, and its sigma from the
-threshold sensitivity of each of the cell's six devices,
+sensitivity of M to each term of the kit's mismatch model (threshold,
+mobility factor, width and length of every device of the cell, and of the
+collapse switch where it sets the margin), summed in quadrature,
 
-    sigma_M**2 = sum_i (dM/dVth_i * sigma_Vth_i)**2,
-    sigma_Vth_i = A_VT / sqrt(W_i * L_i),
+    sigma_M**2 = sum_k (dM/dp_k * sigma_p_k)**2,
+    sigma_p_k = A_k / sqrt(W * L)  for threshold and mobility factor,
+    sigma_p_k = A_k                for width and length,
 
-with A_VT the kit's mismatch coefficient of the device's type (the
-sensitivity method of SRAM Read/Write Margin Enhancements Using FinFETs,
-Section IV-A). A cell fails a read, a write or a hold where the margin of
-that operation is below zero. The 256 cells fail independently.
+with A_k the kit's coefficient of the device's type. This is the first step
+of the method of SRAM Read/Write Margin Enhancements Using FinFETs,
+Section IV-A: the margin is linearised once about the nominal cell, and the
+tail is that of a normal variable. The method then searches for the most
+probable failing point without assuming normal statistics, which this
+model does not do, so tails many sigma out are estimates. A cell fails a
+read, a write or a hold where the margin of that operation is below zero.
+The 256 cells fail independently.
 
 The read access time is the clock-to-SAE delay of the control path plus the
 sense amplifier's SAE-to-Q delay. The bit lines must reach their split
@@ -40,29 +47,30 @@ class Normal:
 
 # mismatch
 
-def sigma_vth(coefficient, width_um, length_um):
-    """Threshold sigma in V of one device, from the kit's coefficient in V um."""
+def area_sigma(coefficient, width_um, length_um):
+    """Sigma of an area-scaled term of one device (threshold, mobility factor), coefficient in unit um."""
     if width_um <= 0 or length_um <= 0:
         raise ValueError(f"device of {width_um} um by {length_um} um")
     return coefficient / math.sqrt(width_um * length_um)
 
 
 def sensitivity(plus, minus, step):
-    """Central difference of a figure for a threshold step of +-step."""
+    """Central difference of a figure for a step of +-step in one term."""
     if step <= 0:
         raise ValueError(f"step {step} is not positive")
     return (plus - minus) / (2.0 * step)
 
 
 def spread(sensitivities, sigmas):
-    """Sigma of a figure: device sensitivities times threshold sigmas, in quadrature."""
+    """Sigma of a figure: term sensitivities times term sigmas, in quadrature."""
     if set(sensitivities) != set(sigmas):
-        raise ValueError("sensitivities and sigmas name different devices")
+        missing = sorted(set(sensitivities) ^ set(sigmas))
+        raise ValueError(f"sensitivities and sigmas differ in terms {missing}")
     return math.sqrt(sum((sensitivities[d] * sigmas[d]) ** 2 for d in sensitivities))
 
 
 def correlation(sensitivities_a, sensitivities_b, sigmas):
-    """Correlation of two figures that share the same device thresholds."""
+    """Correlation of two figures that share the same mismatch terms."""
     sigma_a = spread(sensitivities_a, sigmas)
     sigma_b = spread(sensitivities_b, sigmas)
     if sigma_a == 0 or sigma_b == 0:
@@ -84,8 +92,9 @@ def ln_normal_cdf(x):
 
 def ln_fail(margin):
     """ln P(margin < 0)."""
-    if margin.sigma == 0:
-        return 0.0 if margin.mean < 0 else -math.inf
+    # a margin without spread would read as never failing, which is no result
+    if not margin.sigma > 0:
+        raise ValueError(f"margin of {margin.mean:.6g} has sigma {margin.sigma}")
     return ln_normal_cdf(-margin.mean / margin.sigma)
 
 

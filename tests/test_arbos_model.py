@@ -18,9 +18,10 @@ def test_deep_tail_does_not_underflow():
     assert m.ln_normal_cdf(-30 + 1e-9) == pytest.approx(m.ln_normal_cdf(-30 - 1e-9), rel=1e-9)
 
 
-def test_margin_without_spread():
-    assert m.ln_fail(m.Normal(0.1, 0.0)) == -math.inf
-    assert m.ln_fail(m.Normal(-0.1, 0.0)) == 0.0
+@pytest.mark.parametrize("mean", [0.1, -0.1])
+def test_margin_without_spread_is_refused(mean):
+    with pytest.raises(ValueError, match="sigma"):
+        m.ln_fail(m.Normal(mean, 0.0))
 
 
 def test_bad_normal():
@@ -30,18 +31,19 @@ def test_bad_normal():
         m.Normal(float("nan"), 1e-3)
 
 
-def test_threshold_sigma_of_a_device():
+def test_area_scaled_sigma_of_a_device():
     # 3.9 mV um over sqrt(0.4 um x 0.13 um)
-    assert m.sigma_vth(3.9e-3, 0.4, 0.13) == pytest.approx(3.9e-3 / math.sqrt(0.052))
+    assert m.area_sigma(3.9e-3, 0.4, 0.13) == pytest.approx(0.0171026314, rel=1e-8)
+    assert m.area_sigma(3.9e-3, 0.13, 0.4) == pytest.approx(m.area_sigma(3.9e-3, 0.4, 0.13))
     with pytest.raises(ValueError):
-        m.sigma_vth(3.9e-3, 0.0, 0.13)
+        m.area_sigma(3.9e-3, 0.0, 0.13)
 
 
 def test_spread_in_quadrature():
     sensitivities = {"pd_q": 3.0, "pg_q": -4.0}
     sigmas = {"pd_q": 0.01, "pg_q": 0.01}
     assert m.spread(sensitivities, sigmas) == pytest.approx(0.05)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="pg_q"):
         m.spread(sensitivities, {"pd_q": 0.01})
 
 
