@@ -10,7 +10,8 @@ all: netlists sequencer benches layout
 netlists:
 	$(PYTHON) netlist/gen_array.py build/gen/arbos_array.sp
 
-benches:
+# the awake decks preset the synthesised sequencer's flops, so they follow its netlist
+benches: sequencer
 	$(PYTHON) bench/gen_macro.py build/gen/bench
 
 # the drawn core: bitcell, collapse switch and array, extracted by signoff in both configurations
@@ -18,7 +19,7 @@ layout:
 	$(PYTHON) layout/arbos_layout.py build/gds
 
 # rewrite the committed copies after changing a generator
-generate:
+generate: sequencer
 	$(PYTHON) netlist/gen_array.py
 	$(PYTHON) bench/gen_macro.py
 
@@ -46,6 +47,12 @@ sweeps: all
 droop: all
 	$(PYTHON) bench/wake_droop.py 5 20p build/droop/wake_droop.sp
 	signoff sim bench/droop.toml wake_droop --corner tt --out build/droop/run
+
+# RESET_N pulsed during a write and during a read while awake, outside CI
+.PHONY: reset-awake
+reset-awake: all
+	$(PYTHON) bench/gen_macro.py build/reset reset_awake
+	signoff sim bench/reset.toml reset_awake --corner tt --out build/reset/run
 
 # the model's cell margins at every corner at 0.95 V and both temperature ends, outside CI
 .PHONY: model-corners

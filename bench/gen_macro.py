@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.decks import wrap  # noqa: E402
-from sequences import BITS, SEQUENCES, WORDS  # noqa: E402
+from sequences import BITS, SEQUENCES, WORDS, sequence  # noqa: E402
 
 TITLES = {
     "checkerboard": "checkerboard and its inverse written to all 16 words and read back",
@@ -17,34 +17,50 @@ TITLES = {
     "active": "supply current of alternating writes and reads at full rate",
     "sleep": "sleep current with the pattern stored and the clock stopped",
     "sleep_high": "sleep current with every input pin held high and the clock stopped high",
+    "reset_awake": "RESET_N pulsed while awake, during a write and during a read",
 }
+
+# benches whose post script reads the access waveforms
+ACCESS_BENCHES = ("checkerboard", "access", "wake", "active", "reset_awake")
+RESET_WIDTH = "4n"
 
 # inputs cross half supply exactly one stated hold time after the clock does
 INPUT_SETTLE = "0.3n"
 SOURCE_EDGE = "100p"
 Q_WIRE_FF = 5
 
-TOP = Path(__file__).resolve().parent.parent / "netlist" / "arbos_top.sp"
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "netlist" / "arbos_top.sp"
+PERIPHERY = ROOT / "netlist" / "arbos_periph.sp"
+SEQUENCER = ROOT / "build" / "netlist" / "arbos_seq.sp"
+
+# sequencer registers after READY has risen, with SLEEP low
+AWAKE_STATE = {"READY": 1, "ISO": 0, "PRE_HOLD": 0, "entry": 0,
+               "HDR_N0": 0, "HDR_N1": 0, "HDR_N2": 0, "HDR_N3": 0}
 
 # cells whose node q the decks save, to show that every .ic preset reached the array:
 # one in each row and each column
 PRESET_CHECK = [(r, r) for r in range(WORDS)]
 
-# step limit: the access bench times edges; at 1 ns the checkerboard at sf,
-# 1.08 V stopped with 'timestep too small' while VDDP rose, so the others
-# take 200 ps
-MAX_STEP = {"access": "100p"}
-STEP = "200p"
-
-# tolerance: at 1e-3 the sense amplifiers' output latches stopped the runs even
-# with the node shunt; the access bench times edges and keeps 1e-4, which is
-# within 1% of a 1e-5 reference. On the extracted array the checkerboard and
-# wake runs at ss stopped at 3e-4, so they take 1e-4 as well, with twice the
-# default truncation-error factor: the Newton solve stays as tight and the
-# steps grow, for a fifth fewer time points
-LOOSE = "reltol=3e-4 cshunt=1e-17"
+# integration, tolerance and step limit of each deck
+# Gear at reltol=1e-4 is the setting that ran every deck at every corner; looser
+# tolerances stopped on the sense amplifiers' output latches and, on the extracted
+# array, at ss. trtol=14 lets the steps grow with the Newton solve kept as tight.
+# Trapezoidal integration takes a fifth to a third fewer iterations on the same
+# decks, within 2% in access time. The 200 ps limit is kept only where VDDP ramps up
+# from a discharged periphery (wake), where longer steps stopped at sf; the awake
+# decks take 1 ns, and the access bench 100 ps because it times edges.
 FUNCTIONAL = "reltol=1e-4 trtol=14"
-OPTIONS = {"access": "reltol=1e-4", "checkerboard": FUNCTIONAL, "wake": FUNCTIONAL}
+LOOSE = "reltol=3e-4 cshunt=1e-17"
+SETTINGS = {
+    "checkerboard": ("trap", FUNCTIONAL, "1n"),
+    "access": ("trap", "reltol=1e-4", "100p"),
+    "wake": ("trap", FUNCTIONAL, "200p"),
+    "active": ("trap", LOOSE, "1n"),
+    "sleep": ("gear", LOOSE, "200p"),
+    "sleep_high": ("gear", LOOSE, "200p"),
+    "reset_awake": ("trap", FUNCTIONAL, "200p"),
+}
 
 # pins whose current the sleep_high bench measures through its sense sources
 PINS = ["clk", "sleep", "reset_n", "en", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
@@ -121,8 +137,77 @@ def instances():
     return out
 
 
+def instance_lines(path, cell):
+    """Instance lines of cell in a netlist, as lists of words."""
+    found = [line.split() for line in Path(path).read_text().splitlines()
+             if line.startswith("x") and line.split()[-1] == cell]
+    if not found:
+        raise ValueError(f"{path} has no instance of {cell}")
+    return found
+
+
+def sequencer_presets():
+    """.ic lines that put the synthesised sequencer's flops in the awake state.
+
+    The kit's sg13g2_dfrbp_1 stores its state on net5 (Q follows it, Q_N is its
+    complement) and net2 in its slave latch, which holds while CLK is low.
+    """
+    lines, found = [], set()
+    for words in instance_lines(SEQUENCER, "sg13g2_dfrbp_1"):
+        name, q, q_n = words[0].lower(), words[1], words[2]
+        if q in AWAKE_STATE:
+            register, stored = q, AWAKE_STATE[q]
+        elif q_n in AWAKE_STATE:
+            register, stored = q_n, 1 - AWAKE_STATE[q_n]
+        else:
+            raise ValueError(f"{SEQUENCER}: flop {name} drives no register of the awake state")
+        found.add(register)
+        lines.append(f".ic v(xdut.xseq.{name}.net5)={level(stored)} v(xdut.xseq.{name}.net2)={level(1 - stored)}")
+    missing = set(AWAKE_STATE) - found
+    if missing:
+        raise ValueError(f"{SEQUENCER}: no flop for {', '.join(sorted(missing))}")
+    return lines
+
+
+def periphery_presets(first):
+    """.ic lines for the periphery's latches in the awake state.
+
+    The input flops' slaves hold the pins' values at time zero, EN's holds 0 so
+    that no access is under way, and every sense amplifier's output latch is
+    cleared, as after wake-up. A latch left to the operating point can settle at
+    its midpoint.
+    """
+    lines = []
+    for words in instance_lines(PERIPHERY, "arbos_inreg"):
+        name, pin, out = words[0].lower(), words[1].lower(), words[2].lower()
+        stored = first.get(pin, 0)
+        lines.append(f".ic v(xdut.{name}.s1)={level(1 - stored)} v(xdut.{out})={level(stored)}")
+    for words in instance_lines(PERIPHERY, "arbos_senseamp"):
+        name, out = words[0].lower(), words[5].lower()
+        lines.append(f".ic v(xdut.{out})=0 v(xdut.{name}.qb)={{vdd}}")
+    return lines
+
+
+def reset_source(seq):
+    pulses = [(k, c.reset) for k, c in enumerate(seq.cycles) if c.reset is not None]
+    if not seq.awake:
+        if pulses:
+            raise ValueError(f"{seq.name}: a reset pulse in a sequence that starts in reset")
+        return ["* reset released a quarter period before edge 0",
+                f"vrst reset_src 0 pwl(0 0 {{0.25*tp}} 0 {{0.25*tp+{SOURCE_EDGE}}} {{vdd}})"]
+    if not pulses:
+        return ["* reset never asserted", "vrst reset_src 0 {vdd}"]
+    points = ["0 {vdd}"]
+    for k, after in pulses:
+        fall = f"{k + 0.5}*tp+{after}n"
+        rise = f"{fall}+{RESET_WIDTH}"
+        points += [f"{{{fall}}} {{vdd}}", f"{{{fall}+{SOURCE_EDGE}}} 0",
+                   f"{{{rise}}} 0", f"{{{rise}+{SOURCE_EDGE}}} {{vdd}}"]
+    return ["* reset asserted while awake", wrap(f"vrst reset_src 0 pwl({' '.join(points)})")]
+
+
 def deck(name):
-    seq = SEQUENCES[name]()
+    seq = sequence(name)
     cycles = seq.cycles
 
     def pin(net):
@@ -150,8 +235,7 @@ def deck(name):
         "vseq vddseq 0 {vdd}",
         "vbench vbench 0 {vdd}",
         "",
-        "* reset released a quarter period before edge 0",
-        f"vrst reset_src 0 pwl(0 0 {{0.25*tp}} 0 {{0.25*tp+{SOURCE_EDGE}}} {{vdd}})",
+        *reset_source(seq),
         f"xbrst {pin('reset_n')} reset_src vbench 0 sg13g2_buf_4",
         "",
         "* clock",
@@ -187,16 +271,25 @@ def deck(name):
             cell = f"xarr.xc{row}_{column}"
             lines.append(f".ic v({cell}.q)={level(bit)} v({cell}.qb)={level(1 - bit)}")
     lines.append(".ic " + " ".join(f"v(xarr.vddc{c})={{vdd}}" for c in range(BITS)))
-    if seq.vddp_start == "off":
+    if seq.awake:
+        lines.append("")
+        lines.append("* awake: VDDP up, sequencer after READY, periphery latches as after wake-up")
+        lines.append(".ic v(xdut.vddp)={vdd}")
+        lines += sequencer_presets()
+        lines += periphery_presets({net: values[0] for net, values in inputs.items()})
+    else:
         lines.append(".ic v(xdut.vddp)=0")
     lines.append("")
 
     saved = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
-    if name in ("checkerboard", "access", "wake", "active"):
+    if name in ACCESS_BENCHES:
         saved += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
         saved += [f"v(wl{r})" for r in range(WORDS)]
         saved += [f"v(bl{c})" for c in range(BITS)]
         saved += [f"v(blb{c})" for c in range(BITS)]
+    if name == "checkerboard":
+        # the collapse that the macro reaches in each write
+        saved += [f"v(xarr.vddc{c})" for c in range(BITS)]
     if name == "wake":
         # the header's steps, for the datasheet's wake-up plot
         saved += ["v(xdut.iso)"] + [f"v(xdut.hdr_n{k})" for k in range(4)]
@@ -205,16 +298,16 @@ def deck(name):
     saved += ["i(vdd)", "i(vseq)"]
     saved += [f"v(xarr.xc{r}_{c}.q)" for r, c in PRESET_CHECK]
 
+    method, tolerance, step = SETTINGS[name]
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [
         f".csparam tstop = {stop}",
         ".csparam supply = {vdd}",
-        "* KLU takes half the time of the default solver here; without the node shunt",
-        "* gear stopped with 'timestep too small' at any tolerance looser than 1e-4",
-        f".options klu method=gear {OPTIONS.get(name, LOOSE)}",
+        "* KLU takes half the time of the default solver here",
+        f".options klu method={method} {tolerance}",
         ".control",
         *[f"save {' '.join(saved[i:i + 8])}" for i in range(0, len(saved), 8)],
-        f"tran 20p $&tstop 0 {MAX_STEP.get(name, STEP)}",
+        f"tran 20p $&tstop 0 {step}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata macro.dat " + " ".join(saved),
@@ -227,10 +320,11 @@ def deck(name):
 
 
 def main(argv):
-    # an optional folder to write to, for the comparison with the committed decks
+    # an optional folder to write to, for the comparison with the committed decks, and
+    # optional decks to write there in place of the CI's
     folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).parent
     folder.mkdir(parents=True, exist_ok=True)
-    for name in SEQUENCES:
+    for name in argv[2:] or SEQUENCES:
         (folder / f"{name}.sp").write_text(deck(name))
 
 

@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model.access import access_time, crossings, read_wrdata  # noqa: E402
-from gen_macro import PINS, PRESET_CHECK  # noqa: E402
-from sequences import BITS, SEQUENCES, WORDS  # noqa: E402
+from gen_macro import ACCESS_BENCHES, PINS, PRESET_CHECK  # noqa: E402
+from sequences import BITS, EXTRA, SEQUENCES, WORDS, sequence  # noqa: E402
 
 SAMPLE_BEFORE_EDGE = 0.1e-9
 
@@ -66,16 +66,18 @@ def preset_columns(path):
 class Run:
     def __init__(self, bench, folder=None):
         folder = Path(folder) if folder else run_folder()
-        self.seq = SEQUENCES[bench]()
+        self.seq = sequence(bench)
         self.vdd = read_supply(folder)
         self.tp = period_s()
         names = ["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{b})" for b in range(BITS)]
         names += ["i(vdd)", "i(vseq)"]
-        if bench not in ("sleep", "sleep_high"):
+        if bench in ACCESS_BENCHES:
             names += ["v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.vddp)"]
             names += [f"v(wl{r})" for r in range(WORDS)]
             names += [f"v(bl{c})" for c in range(BITS)]
             names += [f"v(blb{c})" for c in range(BITS)]
+        if bench == "checkerboard":
+            names += [f"v(xarr.vddc{c})" for c in range(BITS)]
         if bench == "wake":
             names += ["v(xdut.iso)"]
         if bench == "sleep_high":
@@ -86,6 +88,8 @@ class Run:
         if self.time[-1] < (len(self.seq.cycles) + 0.1) * self.tp:
             raise ValueError(f"the transient stopped at {self.time[-1]:.4g} s, before the sequence ended")
         self.check_presets(presets)
+        if self.seq.awake:
+            self.check_awake()
 
     # a preset that did not reach its cell leaves the cell where the operating point put it
     def check_presets(self, presets):
@@ -95,6 +99,13 @@ class Run:
             if abs(start - stored * self.vdd) > 0.1 * self.vdd:
                 raise ValueError(f"cell {row},{column} starts at {start:.3f} V, not at its preset "
                                  f"{stored * self.vdd:.3f} V: the deck's .ic did not reach the array")
+
+    # an awake deck whose presets missed would start asleep or with VDDP low
+    def check_awake(self):
+        ready, vddp = float(self.wave["v(ready)"][0]), float(self.wave["v(xdut.vddp)"][0])
+        if ready < 0.9 * self.vdd or vddp < 0.95 * self.vdd:
+            raise ValueError(f"the awake deck starts with READY at {ready:.3f} V and VDDP at {vddp:.3f} V: "
+                             "its .ic presets did not put the macro in the awake state")
 
     def edge(self, k):
         return (k + 0.5) * self.tp
@@ -165,6 +176,41 @@ class Run:
                     split = -split
                 smallest = min(smallest, 1e3 * split)
         return smallest
+
+    # words read after each RESET_N pulse: bit errors, and the state of the word that
+    # the pulse cut (0 old data, 1 new data, -1 neither)
+    def after_resets(self):
+        pulses = [k for k, c in enumerate(self.seq.cycles) if c.reset is not None]
+        results = []
+        for index, pulse in enumerate(pulses):
+            following = pulses[index + 1] if index + 1 < len(pulses) else len(self.seq.cycles)
+            errors, states, listing = 0, [], []
+            for k, cycle in self.reads():
+                if not pulse < k < following:
+                    continue
+                word = self.q_word(self.edge(k + 1) - SAMPLE_BEFORE_EDGE)
+                listing.append((cycle.address, word))
+                if cycle.other is None:
+                    errors += bin(word ^ cycle.expect).count("1")
+                else:
+                    states.append(0 if word == cycle.expect else 1 if word == cycle.other else -1)
+            if not listing:
+                raise ValueError(f"no read after the reset pulse of cycle {pulse}")
+            results.append((pulse, errors, states, listing))
+        return results
+
+    # lowest cell supply over the 16 columns in each write cycle
+    def vddc_lowest_by_write(self):
+        lowest = np.min([self.wave[f"v(xarr.vddc{c})"] for c in range(BITS)], axis=0)
+        by_write = []
+        for k, _ in self.writes():
+            mask = self.window(self.edge(k), self.edge(k + 1))
+            if not np.any(mask):
+                raise ValueError(f"no time point in write cycle {k}")
+            by_write.append((k, float(np.min(lowest[mask]))))
+        if not by_write:
+            raise ValueError("the sequence has no write")
+        return by_write
 
     # time between precharge off and the word line, on both edges of each access
     def min_overlap_ps(self):
@@ -293,8 +339,8 @@ class Run:
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in SEQUENCES:
-        raise SystemExit(f"usage: macro.py {'|'.join(SEQUENCES)}")
+    if len(argv) != 2 or argv[1] not in {**SEQUENCES, **EXTRA}:
+        raise SystemExit(f"usage: macro.py {'|'.join([*SEQUENCES, *EXTRA])}")
     bench = argv[1]
     run = Run(bench)
     figures = {}
@@ -305,6 +351,21 @@ def main(argv):
         figures["min_overlap_ps"] = run.min_overlap_ps()
         figures["sae_errors"] = run.sae_errors()
         figures["q_write_changes"] = run.q_write_changes()
+    if bench == "checkerboard":
+        # deepest and shallowest collapse over the writes; each write's own in a file
+        by_write = run.vddc_lowest_by_write()
+        (run_folder() / "vddc_writes.txt").write_text(
+            "".join(f"cycle {k} lowest VDDC {level:.4f} V\n" for k, level in by_write))
+        figures["vddc_write_min_v"] = min(level for _, level in by_write)
+        figures["vddc_write_max_v"] = max(level for _, level in by_write)
+    if bench == "reset_awake":
+        results = run.after_resets()
+        with open(run_folder() / "words_after_reset.txt", "w") as listing:
+            for pulse, _, _, words in results:
+                listing.writelines(f"reset in cycle {pulse}: word {a} reads {w:04x}\n" for a, w in words)
+        for (pulse, errors, states, _), kind in zip(results, ("write", "read")):
+            figures[f"reset_in_{kind}_other_errors"] = errors
+            figures[f"reset_in_{kind}_word5_state"] = min(states) if states else math.nan
     if bench == "access":
         figures["t_access_ns"] = run.t_access_ns()
     if bench == "wake":

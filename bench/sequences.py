@@ -3,9 +3,12 @@
 Cycle k holds the inputs that the rising clock edge k samples. Edge k is at
 (k + 0.5) periods, and the inputs of cycle k cross half the supply exactly
 0.3 ns after edge k - 1, which is the macro's stated hold time, so every
-bench also checks the hold. Reset is released before edge 0, and SLEEP,
-where it falls, falls right after an edge, which is the worst alignment for
-the release-to-ready time.
+bench also checks the hold. An asleep sequence starts from reset with VDDP
+discharged, and reset is released before edge 0. An awake one starts in the
+state that follows READY, with VDDP up, so that its accesses begin at
+edge 0; the wake bench is the one that judges the wake-up. SLEEP, where it
+falls, falls right after an edge, which is the worst alignment for the
+release-to-ready time.
 """
 
 from dataclasses import dataclass, field
@@ -15,6 +18,8 @@ BITS = 16
 MASK = (1 << BITS) - 1
 CHECKER = 0x5555
 WAKE_EDGES = 5
+RESET_IN_WRITE_NS = 0.5
+RESET_IN_READ_NS = 0.8
 
 
 @dataclass
@@ -26,6 +31,8 @@ class Cycle:
     address: int = 0
     data: int = 0
     expect: int | None = None
+    other: int | None = None
+    reset: float | None = None
     note: str = ""
 
 
@@ -34,7 +41,7 @@ class Sequence:
     name: str
     cycles: list = field(default_factory=list)
     cells: list = field(default_factory=list)
-    vddp_start: str = "on"
+    awake: bool = False
     clock_rest: int = 0
     pin_current: bool = False
 
@@ -83,8 +90,7 @@ def address_word(address):
 def checkerboard():
     seq = Sequence("checkerboard")
     seq.cells = [address_word(15 - a) for a in range(WORDS)]
-    seq.vddp_start = "off"
-    seq.wake()
+    seq.awake = True
     for inverse in (False, True):
         for address in range(WORDS):
             seq.write(address, checkerboard_word(address, inverse))
@@ -97,8 +103,7 @@ def checkerboard():
 def access():
     seq = Sequence("access")
     seq.cells = [address_word(a) for a in range(WORDS)]
-    seq.vddp_start = "off"
-    seq.wake()
+    seq.awake = True
     # nearest and farthest words, every read toggles every bit of Q
     seq.write(0, MASK)
     seq.write(15, 0)
@@ -118,7 +123,6 @@ def wake():
     seq = Sequence("wake")
     values = [address_word(a) for a in range(WORDS)]
     seq.cells = list(values)
-    seq.vddp_start = "off"
 
     # long sleep: periphery discharged, pattern in the cells
     seq.wake()
@@ -144,8 +148,7 @@ def wake():
 def active():
     seq = Sequence("active")
     seq.cells = [address_word(a) for a in range(WORDS)]
-    seq.vddp_start = "off"
-    seq.wake()
+    seq.awake = True
     # settle one write and read before the measured window
     seq.write(0, CHECKER)
     seq.read(0, CHECKER)
@@ -161,7 +164,6 @@ def active():
 def sleep():
     seq = Sequence("sleep")
     seq.cells = [address_word(a) for a in range(WORDS)]
-    seq.vddp_start = "off"
     seq.idle(1, sleep=1)
     seq.idle(10, sleep=1, clock=False)
     return seq
@@ -171,7 +173,6 @@ def sleep_high():
     # a host that keeps its bus after writing 0xFFFF to word 15, clock stopped high
     seq = Sequence("sleep_high")
     seq.cells = [address_word(a) for a in range(WORDS)]
-    seq.vddp_start = "off"
     seq.clock_rest = 1
     seq.pin_current = True
     held = {"sleep": 1, "en": 1, "we": 1, "address": 15, "data": MASK, "note": "held"}
@@ -179,6 +180,47 @@ def sleep_high():
     for _ in range(10):
         seq.add(clock=False, **held)
     return seq
+
+
+def reset_awake():
+    # outside CI: RESET_N pulsed while awake, once during a write and once during a read
+    seq = Sequence("reset_awake")
+    seq.cells = [address_word(a) for a in range(WORDS)]
+    seq.awake = True
+    values = [checkerboard_word(a) for a in range(WORDS)]
+    for address in range(WORDS):
+        seq.write(address, values[address])
+
+    # word 5 may keep its data or take the new word; the others must keep theirs
+    seq.write(5, values[5] ^ MASK)
+    seq.cycles[-1].reset = RESET_IN_WRITE_NS
+    seq.idle(WAKE_EDGES)
+    for address in range(WORDS):
+        seq.read(address, values[address])
+        if address == 5:
+            seq.cycles[-1].other = values[5] ^ MASK
+
+    # the read is cut, so its own Q is not judged
+    seq.add(en=1, address=9, reset=RESET_IN_READ_NS, note="read cut by reset")
+    seq.idle(WAKE_EDGES)
+    for address in range(WORDS):
+        seq.read(address, values[address])
+        if address == 5:
+            seq.cycles[-1].other = values[5] ^ MASK
+    seq.idle(1)
+    return seq
+
+
+# run outside CI, typed out on request
+EXTRA = {"reset_awake": reset_awake}
+
+
+def sequence(name):
+    if name in SEQUENCES:
+        return SEQUENCES[name]()
+    if name in EXTRA:
+        return EXTRA[name]()
+    raise KeyError(f"no sequence {name}")
 
 
 SEQUENCES = {

@@ -114,8 +114,9 @@ First review
      - The model could not get a sigma.
      - major
      - Sigmas from device sensitivities and the kit's mismatch coefficients.
-     - model: threshold-shifted copies of the extracted cell in the rsnm,
-       hold and nwrite decks at five supplies (``model/cellruns.py``); the
+     - model: copies of the extracted cell and switch with their threshold,
+       mobility, width and length shifted in the rsnm, hold and nwrite decks
+       at five supplies (``model/cellruns.py``, fourth review, E1); the
        datasheet compares its sigmas with the 200-sample rows at every
        corner (``make model-corners``). Rows ``model_access`` and
        ``model_read_fail``.
@@ -286,3 +287,104 @@ first whole-macro runs. Every figure below is from the schematic.
      - wake deck with the supply network, once outside CI at tt (Corner
        crossings and supply sweeps, Supply droop at wake-up): 0 bit errors
        in 528 bits, no probed cell flipped. Not run at ff, 1.32 V, 85 C.
+
+Fourth review
+-------------
+
+The fourth review read the macro after every row was met with the array
+extracted: the layout script and its rule check, the model, its tests and
+the datasheet, and the netlists, benches and post scripts. It made short
+runs on edited copies, and no whole-macro run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The model's read and hold sigmas were 8 to 15% below the 200-sample
+       rows, and the curve was shown without that error. A read sigma 15%
+       larger moves the read-fail figure at 0.95 V past the -40 of
+       ``model_read_fail``.
+     - major
+     - The model takes sensitivities to every term that the kit's mismatch
+       model draws (threshold, mobility factor, width and length), with
+       coefficients read from the kit's model files, and the hold and write
+       margins also vary the collapse switch's three devices, which move
+       V_COL in the sampled rows. The hold sigma is now within 5% of the
+       samples at all ten points. The read sigma of the smaller eye stays 7
+       to 9% low, while each eye's sigma and the eyes' correlation agree with
+       the samples, so the rest lies in the shape of the joint distribution.
+       The datasheet states that error beside the curve with its effect on
+       the tail. ``model_read_fail`` is kept and met at -47.1 (-49.7
+       before).
+     - ``model_margins`` (the cell runs alone at 0.95 V, tt), row
+       ``model_read_fail``. ``signoff sim bench/model_corners.toml
+       model_cells --corner tt,ss,ff,sf,fs --at vdd=0.95 --at temp=-20,85``
+       against the 200-sample rows (datasheet, Model against the samples).
+   * - E2
+     - Exchanging the hold and write labels, doubling a printed sigma or
+       taking the largest failure instead of the union all passed the model's
+       tests. A zero sigma gave minus infinity, which passes the row.
+     - minor
+     - A known tail for each failure mode, the printed eye sigmas checked,
+       the union checked against the largest mode, and a margin without
+       spread refused.
+     - ``tests/test_bitfail.py``, ``tests/test_arbos_model.py``.
+   * - E3
+     - The bench printed the mean and sigma of the smaller eye only, from
+       which the printed tail cannot be reproduced, and the datasheet's model
+       means had the 25 mV floor subtracted without saying so.
+     - minor
+     - Each eye's mean and sigma are printed, and the smaller eye's margin
+       over the floor under its own name. The datasheet says which is which.
+     - ``tests/test_bitfail.py``, ``model_margins``.
+   * - E4
+     - The model cited Section IV-A of SRAM Read/Write Margin Enhancements
+       Using FinFETs as its method, which searches iteratively without
+       assuming Gaussian statistics, while the model linearises once.
+     - minor
+     - Cited as the first step of that method, in the model and the
+       datasheet.
+     - Read in ``model/arbos_model.py`` and the datasheet.
+   * - E5
+     - The model-corner figures named no commit, and the hold sigma at fs,
+       85 C was 9.5 mV in one table and 9.6 mV in another.
+     - minor
+     - Every model figure in the datasheet names the command and commit that
+       made it. The hold sigma is 9.5 mV in both tables.
+     - ``signoff sim signoff/arbos.toml hold --samples 200 --corner fs --at
+       vdd=0.95 --at temp=85``: 9.548 mV.
+   * - E6
+     - The own LU.b check let one contact validate a whole tie strip: a
+       merged P+ region that touched any contact counted as a tie over its
+       whole length. With the tie contact of each bitcell row removed, every
+       column's 30 um tie strip was contacted only in the switch row, 32 N+
+       pieces lay up to 28.6 um from a tie contact, and the check reported 0.
+     - minor
+     - A tie grows only from the part of each contact that lies on P+ Activ
+       outside the n-well, and reaches 6 um along its own Activ (LU.d1, the
+       largest extension of a substrate tie's Activ beyond its contact).
+       LU.b's 20 um is measured from that reach.
+     - ``tests/test_rule_check.py``: the review's strip contacted at one
+       end and at both ends, the reach at 26.13 and 26.33 um, a U-shaped
+       tie, and a contact beside the P+ against one on it. Planted fault
+       ``tie_contacts`` (the bitcell's tie contacts left out) fails row
+       ``lu_b`` with 32 violations; the drawn array reads 0.
+   * - E7
+     - The own wide-metal check cut a wide line's side at every corner and
+       measured each piece's run apart, so a 0.40 by 1.9 um Metal1 line with
+       a 10 nm bump at mid-side, 0.21 um from a neighbour, reported 0.
+     - minor
+     - The run is measured in the band beside the whole wide part of the
+       line, one band for each direction that its sides face. Metal in the
+       band counts only across a gap from the side, so the line's own bumps
+       are left out.
+     - ``tests/test_rule_check.py``: the review's case at 0.21 and 0.22 um,
+       a notched neighbour, a jogged side, own bumps with no neighbour, a
+       notch of one line. The drawn array has no line above the width
+       thresholds, so its 0 in ``array_rules`` tests nothing by itself.

@@ -41,6 +41,7 @@ PRE_FALL = 0.6e-9
 SAE_CLEAR = 0.4e-9
 
 SPLIT = 0.15
+V_COL = 0.65
 VDDP_EDGE4 = 0.97
 I_VDD = -10e-6
 I_VSEQ = -1e-6
@@ -54,6 +55,8 @@ def saved_names(bench):
         names += [f"v(wl{r})" for r in range(WORDS)]
         names += [f"v(bl{c})" for c in range(BITS)]
         names += [f"v(blb{c})" for c in range(BITS)]
+    if bench == "checkerboard":
+        names += [f"v(xarr.vddc{c})" for c in range(BITS)]
     if bench == "wake":
         names += ["v(xdut.iso)"]
     if bench == "sleep_high":
@@ -104,9 +107,9 @@ class IdealMacro:
         self.bench = bench
         self.vdd = vdd
         self.period = period
-        sequence = macro.SEQUENCES[bench]()
+        sequence = macro.sequence(bench)
         self.cycles = sequence.cycles
-        self.vddp_start = sequence.vddp_start
+        self.awake = sequence.awake
         self.cells = sequence.cells
 
         # faults, keyed by cycle or by release number
@@ -121,6 +124,7 @@ class IdealMacro:
         self.vddp_edge4 = {}
         self.q_clear_early = set()
         self.q_after_wake = set()
+        self.vddc_low = {}
 
     def edge(self, k):
         return (k + 0.5) * self.period
@@ -138,21 +142,22 @@ class IdealMacro:
         vdd, tp = self.vdd, self.period
         clk = Wave(0.0)
         sleep = Wave(vdd * self.cycles[0].sleep)
-        ready = Wave(0.0)
+        ready = Wave(vdd if self.awake else 0.0)
         q = [Wave(0.0) for _ in range(BITS)]
         sae = Wave(0.0)
         pre_n = Wave(0.0)
-        vddp = Wave(0.0 if self.vddp_start == "off" else vdd)
-        iso = Wave(vdd)
+        vddp = Wave(vdd if self.awake else 0.0)
+        iso = Wave(0.0 if self.awake else vdd)
         wl = [Wave(0.0) for _ in range(WORDS)]
         bl = [Wave(vdd) for _ in range(BITS)]
+        vddc = [Wave(vdd) for _ in range(BITS)]
         blb = [Wave(vdd) for _ in range(BITS)]
 
-        is_ready = False
-        powered = self.vddp_start == "on"
+        is_ready = self.awake
+        powered = self.awake
         awake = asleep = 0
         release = releases = entries = 0
-        isolated = True
+        isolated = not self.awake
         word = 0
         for k, cycle in enumerate(self.cycles):
             e = self.edge(k)
@@ -161,7 +166,8 @@ class IdealMacro:
             if not cycle.clock:
                 continue
             clk.pulse(e, e + tp / 2, vdd, width=EDGE)
-            accepted = cycle.en and is_ready
+            # an access cut by RESET_N is left out of the ideal macro
+            accepted = cycle.en and is_ready and cycle.reset is None
 
             # sequencer
             if cycle.sleep:
@@ -227,6 +233,10 @@ class IdealMacro:
             wl[cycle.address].edge(wl_on, vdd, fraction=0.1)
             wl[cycle.address].edge(wl_off, 0.0, fraction=0.9)
             if cycle.we:
+                # collapse from WL until the assist pulse ends, column k % 16 deepest
+                for column in range(BITS):
+                    low = self.vddc_low.get(k, V_COL * vdd) + (0.0 if column == k % BITS else 0.05)
+                    vddc[column].pulse(wl_on, wl_on + 2e-9, low, back=vdd)
                 continue
 
             # read: split, sense, output
@@ -256,6 +266,7 @@ class IdealMacro:
         waves.update({f"v(bl{c})": bl[c] for c in range(BITS)})
         waves.update({f"v(blb{c})": blb[c] for c in range(BITS)})
         waves["v(xdut.iso)"] = iso
+        waves.update({f"v(xarr.vddc{c})": vddc[c] for c in range(BITS)})
         waves.update({"i(vdd)": Wave(I_VDD), "i(vseq)": Wave(I_VSEQ)})
         waves.update({f"i(vpin_{net})": Wave(I_PIN) for net in PINS})
         # the checked cells hold their preset from the start

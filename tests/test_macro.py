@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 COMMON = ["bit_errors", "bits_compared", "min_split_mv", "min_overlap_ps", "sae_errors",
           "q_write_changes"]
 NAMES = {
-    "checkerboard": COMMON,
+    "checkerboard": COMMON + ["vddc_write_min_v", "vddc_write_max_v"],
     "access": COMMON + ["t_access_ns"],
     "wake": COMMON + ["t_ready_ns", "vddp_edge4_pct", "q_entry_changes", "q_before_first_read"],
     "active": COMMON + ["i_active_ua", "i_vdd_ua", "i_vddseq_ua"],
@@ -526,8 +526,10 @@ def test_active_current_window(figures):
 
     # 5 mA in the settling write before the window, 1 mA more for 2 ns inside it
     waves["i(vdd)"] = Wave(-50e-6)
-    waves["i(vdd)"].pulse(ideal.edge(6) + 1 * NS, ideal.edge(6) + 3 * NS, -5e-3, back=-50e-6)
-    waves["i(vdd)"].pulse(ideal.edge(12) + 1 * NS, ideal.edge(12) + 3 * NS, -1.05e-3, back=-50e-6)
+    settle, inside = last - 18, last - 10
+    assert ideal.cycles[settle].we and ideal.cycles[settle].en
+    waves["i(vdd)"].pulse(ideal.edge(settle) + 1 * NS, ideal.edge(settle) + 3 * NS, -5e-3, back=-50e-6)
+    waves["i(vdd)"].pulse(ideal.edge(inside) + 1 * NS, ideal.edge(inside) + 3 * NS, -1.05e-3, back=-50e-6)
     waves["i(vseq)"] = Wave(-2e-6)
     result = figures(ideal, waves)
     window = ideal.edge(last) - ideal.edge(last - 16)
@@ -642,6 +644,46 @@ def test_cell_not_at_its_preset_fails(environment, fails, bench):
     assert "did not reach the array" in str(fails(bench))
 
 
+# collapse reached in the writes
+
+def test_vddc_deepest_and_shallowest_write(environment, figures):
+    ideal = IdealMacro("checkerboard")
+    writes = ideal.writes()
+    ideal.vddc_low = {writes[3]: 0.5 * VDD, writes[-2]: 0.8 * VDD}
+    result = figures(ideal)
+    assert result["vddc_write_min_v"] == pytest.approx(0.5 * VDD, abs=1e-6)
+    assert result["vddc_write_max_v"] == pytest.approx(0.8 * VDD, abs=1e-6)
+    listed = (environment / "vddc_writes.txt").read_text().splitlines()
+    assert len(listed) == len(writes)
+    assert listed[3] == f"cycle {writes[3]} lowest VDDC {0.5 * VDD:.4f} V"
+
+
+def test_vddc_in_the_other_order(environment, figures):
+    ideal = IdealMacro("checkerboard")
+    writes = ideal.writes()
+    ideal.vddc_low = {writes[3]: 0.8 * VDD, writes[-2]: 0.5 * VDD}
+    result = figures(ideal)
+    assert result["vddc_write_min_v"] == pytest.approx(0.5 * VDD, abs=1e-6)
+    assert result["vddc_write_max_v"] == pytest.approx(0.8 * VDD, abs=1e-6)
+
+
+def test_vddc_column_missing_fails(environment, fails):
+    ideal = IdealMacro("checkerboard")
+    ideal.write(environment, names=[n for n in saved_names("checkerboard") if n != "v(xarr.vddc9)"])
+    assert "vddc9" in str(fails("checkerboard"))
+
+
+@pytest.mark.parametrize("bench", ["checkerboard", "access", "active"])
+@pytest.mark.parametrize("node", ["v(ready)", "v(xdut.vddp)"])
+def test_awake_deck_that_starts_asleep_fails(environment, fails, bench, node):
+    ideal = IdealMacro(bench)
+    waves = ideal.build()
+    waves[node] = Wave(0.0)
+    waves[node].edge(2 * NS, VDD)
+    ideal.write(environment, waves=waves)
+    assert "awake state" in str(fails(bench))
+
+
 @pytest.mark.parametrize("value", ["nan", "1.2x"])
 def test_garbled_waveforms(environment, fails, value):
     ideal = IdealMacro("access")
@@ -692,3 +734,28 @@ def test_post_script_exits_nonzero(tmp_path, missing):
     done = post(tmp_path, "wake", period=None if missing == "period" else PERIOD_NS)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# RESET_N while awake, outside CI
+
+def test_reset_awake_clean(environment, figures):
+    result = figures(IdealMacro("reset_awake"))
+    assert result == {"reset_in_write_other_errors": 0, "reset_in_write_word5_state": 0,
+                      "reset_in_read_other_errors": 0, "reset_in_read_word5_state": 0}
+    listed = (environment / "words_after_reset.txt").read_text().splitlines()
+    assert len(listed) == 32
+
+
+def test_reset_awake_counts_each_phase(environment, figures):
+    ideal = IdealMacro("reset_awake")
+    pulses = [k for k, c in enumerate(ideal.cycles) if c.reset is not None]
+    after_write = [k for k in ideal.reads() if pulses[0] < k < pulses[1]]
+    after_read = [k for k in ideal.reads() if k > pulses[1]]
+    ideal.q_wrong = {(after_write[2], 3), (after_read[7], 0), (after_read[7], 1)}
+    word5 = next(k for k in after_write if ideal.cycles[k].address == 5)
+    ideal.q_wrong |= {(word5, bit) for bit in range(BITS)}
+    result = figures(ideal)
+    assert result["reset_in_write_other_errors"] == 1
+    assert result["reset_in_read_other_errors"] == 2
+    assert result["reset_in_write_word5_state"] == 1
+    assert result["reset_in_read_word5_state"] == 0
