@@ -4,12 +4,18 @@ array_restore: VDDC of every column back within 5% of VDD after the assist pulse
 .param t_pulse = 5n
 .param edge_ns = 0.1
 
+* arbos_iso is no cell of this configuration, so its schematic comes in here
+.include netlist/arbos_iso.sp
+
 vsup vdd 0 {vdd}
 
-* assist pulse through kit cells of about the drive of arbos_iso's WA and WA_N stages
-vwap wap 0 pwl(0 0 {t_start} 0 {t_start + edge_ns * 1n} {vdd} {t_start + t_pulse} {vdd} {t_start + t_pulse + edge_ns * 1n} 0)
-xbwa wa wap vdd 0 sg13g2_buf_4
-xbwan wa_n wap vdd 0 sg13g2_inv_4
+* assist pulse and ISO through kit buffers into arbos_iso, which drives WA and WA_N as in the macro
+vwapin wap_in 0 pwl(0 0 {t_start} 0 {t_start + edge_ns * 1n} {vdd} {t_start + t_pulse} {vdd} {t_start + t_pulse + edge_ns * 1n} 0)
+xbwap wap wap_in vdd 0 sg13g2_buf_1
+visoin iso_in 0 pwl(0 {vdd} 0.3n {vdd} {0.3n + edge_ns * 1n} 0)
+xbiso iso iso_in vdd 0 sg13g2_buf_1
+xiso wap iso 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wa wa_n
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 arbos_iso
 
 * every word line low
 xwl wl_off vdd vdd 0 sg13g2_inv_1

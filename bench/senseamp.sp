@@ -35,23 +35,51 @@ xbwla wla wl_in wla_sup 0 sg13g2_inv_1
 xbwlb wlb wl_in wlb_sup 0 sg13g2_inv_1
 xtielo lo vddp 0 sg13g2_tielo
 
-* the other 15 columns on SAE and PRE_N, the other 30 pass gates on each word line
+* the other 15 columns' SAE gates (tail and output precharge) and PRE_N gates
+* (two pull-ups and the equaliser), as single devices to keep the bench fast
 xldsaen 0 sae 0 0 sg13_lv_nmos w=15u l=0.13u
 xldsaep vddp sae vddp vddp sg13_lv_pmos w=9u l=0.13u
-xwsae sae 0 cparasitic c=10f
 xldpre vddp pre_n vddp vddp sg13_lv_pmos w=30u l=0.13u
-xwpre pre_n 0 cparasitic c=10f
-xldwla 0 wla 0 0 sg13_lv_nmos w=6u l=0.13u
-xwwla wla 0 cparasitic c=9.6f
-xldwlb 0 wlb 0 0 sg13_lv_nmos w=6u l=0.13u
-xwwlb wlb 0 cparasitic c=9.6f
+* SAE and PRE_N run 63.4 um along the column periphery, the drawn array's width
+xwsae sae 0 cparasitic c=12.7f
+xwpre pre_n 0 cparasitic c=12.7f
 
-* column
+* the other 15 cells of rows 0 and 1, whose own wiring makes up the word lines
+xra1 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra2 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra3 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra4 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra5 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra6 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra7 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra8 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra9 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra10 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra11 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra12 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra13 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra14 vddp vddp wla vdd vdd 0 arbos_bitcell
+xra15 vddp vddp wla vdd vdd 0 arbos_bitcell
+xrb1 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb2 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb3 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb4 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb5 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb6 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb7 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb8 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb9 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb10 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb11 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb12 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb13 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb14 vddp vddp wlb vdd vdd 0 arbos_bitcell
+xrb15 vddp vddp wlb vdd vdd 0 arbos_bitcell
+
+* column; the extracted cells carry the bit lines' wiring
 xdut bl blb sae iso q vddp 0 arbos_senseamp
 xpre bl blb pre_n vddp arbos_precharge
 xdrv bl blb lo lo vddp 0 arbos_writedrv
-xwbl bl 0 cparasitic c=7.6f
-xwblb blb 0 cparasitic c=7.6f
 xc0 bl blb wla vdd vdd 0 arbos_bitcell
 xc1 bl blb wlb vdd vdd 0 arbos_bitcell
 xc2 bl blb 0 vdd vdd 0 arbos_bitcell
@@ -69,10 +97,11 @@ xc13 bl blb 0 vdd vdd 0 arbos_bitcell
 xc14 bl blb 0 vdd vdd 0 arbos_bitcell
 xc15 bl blb 0 vdd vdd 0 arbos_bitcell
 
-* Q load: an isolation NAND input and wire
+* Q into its NAND input of arbos_iso, in the same column tile; the wire is
+* taken as the tile's height, about 20 um
 xlqp vddp q vddp vddp sg13_lv_pmos w=0.30u l=0.13u
 xlqn 0 q 0 0 sg13_lv_nmos w=0.30u l=0.13u
-xwq q 0 cparasitic c=10f
+xwq q 0 cparasitic c=4f
 
 .ic v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)=0
 .ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)=0
@@ -82,6 +111,10 @@ xwq q 0 cparasitic c=10f
 .ic v(xc10.q)=0 v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)=0
 .ic v(xc12.q)=0 v(xc12.qb)={vdd} v(xc13.q)={vdd} v(xc13.qb)=0
 .ic v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)={vdd} v(xc15.qb)=0
+.ic v(xra1.q)={vdd} v(xra1.qb)=0 v(xra2.q)=0 v(xra2.qb)={vdd} v(xra3.q)={vdd} v(xra3.qb)=0 v(xra4.q)=0 v(xra4.qb)={vdd} v(xra5.q)={vdd} v(xra5.qb)=0 v(xra6.q)=0 v(xra6.qb)={vdd} v(xra7.q)={vdd} v(xra7.qb)=0 v(xra8.q)=0 v(xra8.qb)={vdd}
+.ic v(xra9.q)={vdd} v(xra9.qb)=0 v(xra10.q)=0 v(xra10.qb)={vdd} v(xra11.q)={vdd} v(xra11.qb)=0 v(xra12.q)=0 v(xra12.qb)={vdd} v(xra13.q)={vdd} v(xra13.qb)=0 v(xra14.q)=0 v(xra14.qb)={vdd} v(xra15.q)={vdd} v(xra15.qb)=0
+.ic v(xrb1.q)={vdd} v(xrb1.qb)=0 v(xrb2.q)=0 v(xrb2.qb)={vdd} v(xrb3.q)={vdd} v(xrb3.qb)=0 v(xrb4.q)=0 v(xrb4.qb)={vdd} v(xrb5.q)={vdd} v(xrb5.qb)=0 v(xrb6.q)=0 v(xrb6.qb)={vdd} v(xrb7.q)={vdd} v(xrb7.qb)=0 v(xrb8.q)=0 v(xrb8.qb)={vdd}
+.ic v(xrb9.q)={vdd} v(xrb9.qb)=0 v(xrb10.q)=0 v(xrb10.qb)={vdd} v(xrb11.q)={vdd} v(xrb11.qb)=0 v(xrb12.q)=0 v(xrb12.qb)={vdd} v(xrb13.q)={vdd} v(xrb13.qb)=0 v(xrb14.q)=0 v(xrb14.qb)={vdd} v(xrb15.q)={vdd} v(xrb15.qb)=0
 
 .csparam supply = {vdd}
 .csparam t_split = {cycle + t_sae}

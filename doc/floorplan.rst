@@ -17,9 +17,14 @@ Junction areas and perimeters of every transistor are computed by the kit's
 Array
 -----
 
-The bitcell is estimated at 3.0 um wide and 2.2 um high. The column switch
-(MPH, MPC and MPK) sits at the foot of its column in a row 3.0 um high. The
-array is therefore about 48 um wide and 38 um high.
+The estimate took the bitcell as 3.0 um wide and 2.2 um high, with the
+column switch (MPH, MPC and MPK) at the foot of its column in a row 3.0 um
+high, which gave an array of about 48 um by 38 um. The drawn array is
+63.4 um wide and 29.9 um high, so the lines across it (word lines, WA and
+WA_N) are a third longer than estimated and the lines along a column
+shorter. The extracted word lines and assist controls carry two to three
+times the estimated load, most of it to VSS and to the cells' own nets,
+which the 0.2 fF per um of a line over field leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -49,31 +54,59 @@ Periphery
 ---------
 
 The decoder and word-line drivers are placed left of the array, the column
-periphery (precharge, write driver, sense amplifier) below it, and the
-control, delay chains and input flops in the corner between them. The header
-segments run along the bottom edge with the VDDP decoupling.
+periphery (precharge, write driver, sense amplifier and the Q gate of the
+isolation) below it in one tile a column, and the control, delay chains,
+input flops, WA and WA_N drivers and ISO inverter in the corner between
+them. The header segments run along the bottom edge with the VDDP
+decoupling. Straps across the column periphery are as long as the drawn
+array is wide, 63.4 um. The estimates that ``arbos_ctrl`` and ``arbos_iso``
+carry for WEN, SAE, PRE_N and the inverted ISO are shorter than that run.
+The cell benches use the drawn run where they stand in for those nets.
+
+The column tile's height is taken as 20 um: the tile holds 18.6 um of
+device width in the 3.96 um pitch, which at the bitcell's area per um of
+device width takes about 80 um2.
 
 .. list-table::
    :header-rows: 1
 
    * - net
+     - run
      - estimate
      - where
    * - CK, CKB
-     - 20 fF each, 100 um to 22 flops and the control
+     - 100 um to 22 flops and the control
+     - 20 fF each
      - ``arbos_ctrl``
-   * - WLEN, WEN, SAE, PRE_N
-     - 10 fF each, 50 um along the column periphery
+   * - WLEN
+     - 50 um
+     - 10 fF
      - ``arbos_ctrl``
+   * - WEN, SAE, PRE_N
+     - 63.4 um along the column periphery
+     - 10 fF each, for 50 um
+     - ``arbos_ctrl``
+   * - SAE, PRE_N
+     - 63.4 um along the column periphery
+     - 12.7 fF each
+     - sense-amplifier bench
    * - predecoded lines
-     - 6 fF each, 30 um along the decoder
+     - 30 um along the decoder
+     - 6 fF each
      - ``arbos_decoder``
-   * - ISO inverted, into the Q gates
-     - 8 fF, 40 um
+   * - ISO inverted, into the 16 Q gates
+     - 63.4 um along the column periphery
+     - 8 fF, for 40 um
      - ``arbos_iso``
+   * - sense-amplifier output, into its Q gate
+     - 20 um, the column tile's height
+     - 4 fF
+     - sense-amplifier bench
    * - VDDP
+     -
      - 50 fF of wire on top of the decoupling
      - ``arbos_periph``
    * - Q of each bit, at the bench
+     -
      - 5 fF and one ``sg13g2_inv_1`` input
      - whole-macro benches

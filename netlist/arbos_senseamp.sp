@@ -1,14 +1,15 @@
 * arbos_senseamp: StrongARM sense amplifier and output latch of one column
 .subckt arbos_senseamp BL BLB SAE ISO Q VDDP VSS
-* tail: sized so the latch resolves a 100 mV split well inside 0.2 ns at ss
+* tail: a 100 mV split reaches Q 0.67 ns after SAE at ss, -20 C, 0.95 V, inside 1 ns
 xmt tail SAE VSS VSS sg13_lv_nmos w=1.00u l=0.13u
-* input pair: 0.6 um2 each for 5 mV of threshold sigma, 7 mV across the pair
+* input pair: 0.6 um2 each, 7 mV of threshold sigma across the pair, which is a
+* small part of the 57 mV offset sigma at tt; the rest comes from the other devices
 xmil xl BL tail VSS sg13_lv_nmos w=1.50u l=0.40u
 xmir xr BLB tail VSS sg13_lv_nmos w=1.50u l=0.40u
-* cross-coupled NMOS: long enough that their mismatch adds little after the input gain
+* cross-coupled NMOS
 xmnl sl sr xl VSS sg13_lv_nmos w=0.60u l=0.20u
 xmnr sr sl xr VSS sg13_lv_nmos w=0.60u l=0.20u
-* cross-coupled PMOS: 0.08 um2, their offset enters only late in regeneration
+* cross-coupled PMOS
 xmpl sl sr VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u
 xmpr sr sl VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u
 * output precharge: minimum, restores the outputs within the low phase
@@ -19,7 +20,7 @@ xmcr sr SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 * and four times the keeper NMOS so that a set wins at fs
 xmsq Q sl VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u
 xmsb QB sr VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u
-* Q keeper: its NMOS pulls Q down on a reset and drives the 12 fF load
+* Q keeper: its NMOS pulls Q down on a reset and drives the isolation's Q gate
 xmkqn Q QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 xmkqp Q QB VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u
 * QB keeper: minimum, overpowered by the reset PMOS
