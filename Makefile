@@ -82,6 +82,7 @@ test: all
 	cat signoff/pending
 	signoff run signoff/arbos_array.toml
 	signoff run $(CONFIG)
+	$(PYTHON) bench/cost.py build/signoff/arbos
 
 clean:
 	rm -rf build

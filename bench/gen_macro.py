@@ -43,14 +43,14 @@ AWAKE_STATE = {"READY": 1, "ISO": 0, "PRE_HOLD": 0, "entry": 0,
 PRESET_CHECK = [(r, r) for r in range(WORDS)]
 
 # integration, tolerance and step limit of each deck
-# Gear at reltol=1e-4 is the setting that ran every deck at every corner; looser
-# tolerances stopped on the sense amplifiers' output latches and, on the extracted
-# array, at ss. trtol=14 lets the steps grow with the Newton solve kept as tight.
-# Trapezoidal integration takes a fifth to a third fewer iterations on the same
-# decks, within 2% in access time. The 200 ps limit is kept only where VDDP ramps up
-# from a discharged periphery (wake), where longer steps stopped at sf; the awake
-# decks take 1 ns, and the access bench 100 ps because it times edges.
-FUNCTIONAL = "reltol=1e-4 trtol=14"
+# Trapezoidal integration takes a fifth to a third fewer iterations than gear at
+# reltol=1e-4, within 2% in access time. Without the node shunt it stopped the
+# checkerboard and wake decks at ss, 1.08 V, while the output latches regenerated,
+# so those two take the shunt as well. trtol=14 lets the steps grow with the Newton
+# solve kept as tight. The 200 ps limit is kept only where VDDP ramps up from a
+# discharged periphery (wake), where longer steps stopped at sf; the awake decks take
+# 1 ns, and the access bench 100 ps because it times edges.
+FUNCTIONAL = "reltol=1e-4 trtol=14 cshunt=1e-17"
 LOOSE = "reltol=3e-4 cshunt=1e-17"
 SETTINGS = {
     "checkerboard": ("trap", FUNCTIONAL, "1n"),
@@ -59,7 +59,7 @@ SETTINGS = {
     "active": ("trap", LOOSE, "1n"),
     "sleep": ("gear", LOOSE, "200p"),
     "sleep_high": ("gear", LOOSE, "200p"),
-    "reset_awake": ("trap", FUNCTIONAL, "200p"),
+    "reset_awake": ("trap", "reltol=1e-4 trtol=14", "200p"),
 }
 
 # pins whose current the sleep_high bench measures through its sense sources

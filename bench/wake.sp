@@ -452,7 +452,7 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 .csparam tstop = {56.2*tp}
 .csparam supply = {vdd}
 * KLU takes half the time of the default solver here
-.options klu method=trap reltol=1e-4 trtol=14
+.options klu method=trap reltol=1e-4 trtol=14 cshunt=1e-17
 .control
 save v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4)
 save v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)

@@ -112,6 +112,19 @@ The input pins drive transistor gates only, so the host may hold any level
 on them in sleep. CLK must run for four cycles after SLEEP rises and may
 then stop.
 
+RESET_N may fall while the macro is awake. It puts the sequencer in the
+asleep state at once: READY falls, ISO rises, the word lines are clamped,
+every VDDC returns to VDD, Q is gated to 0 and the header turns off, so the
+periphery starts to discharge. The access in flight is cut. A word being
+written when RESET_N falls holds undefined data afterwards, and every other
+word keeps its data. The macro wakes up as after any sleep, READY rising
+at the fifth rising edge of CLK with SLEEP low after RESET_N rises. In one
+run outside CI (``make reset-awake``, tt, extracted array, RESET_N low for
+4 ns from 0.5 ns after the edge of a write to word 5 and from 0.8 ns after
+the edge of a read of word 9) word 5 kept its old data although its word
+line had reached 1.0 V, and all 16 words read back correctly after each
+wake-up.
+
 Operating conditions
 --------------------
 
@@ -648,6 +661,9 @@ must then fail the named check.
      - collapse switch, schematic and layout script
      - ``sleep_current``
    * - substrate tie row dropped (``tie_row``)
+     - layout script
+     - the project's LU.b check of the drawn array
+   * - substrate tie contacts of the bitcell left out (``tie_contacts``)
      - layout script
      - the project's LU.b check of the drawn array
    * - every header segment released on the first edge (``seq_all_segments``)

@@ -471,7 +471,9 @@ The fault entry aimed at ``rsnm_spread`` stays in the configuration as a
 listed miss in ``signoff/pending``. A second entry aims the same patch at
 the project row ``model_read_fail``, the model's read-fail probability of
 one cell at 0.95 V, which moves from about 1e-50 to about 1e-25 with the
-exchanged widths (model at tt, 27 C, run on the patched copy).
+exchanged widths (model at tt, 27 C, run on the patched copy). With every
+mismatch term of the kit in the model it moves from 1e-47.1 to 1e-24.2
+(``model_margins`` on the patched copy).
 
 Access-time model off by 5% with a quadratic fit
 ------------------------------------------------
@@ -503,3 +505,91 @@ printed a warning and went on from its own operating point, so the run
 looked valid. ``model/pathruns.py`` now presets inner nodes only, checks
 each cell's starting state, and fails the run on any "non-existent node"
 or error line in the log.
+
+Model sigmas below the samples
+------------------------------
+
+The model's hold sigma was 8 to 15% below the 200-sample rows and its read
+sigma 8 to 9% below. Two terms were missing. The kit's mismatch model draws
+mobility, width and length as well as threshold, and the sampled hold and
+N-curve benches also draw the collapse switch's three devices, which move
+V_COL by a sigma of 7 to 7.6 mV. The model solved V_COL with a nominal
+switch. The cell runs now shift every term of every cell and switch device
+and let each shifted switch set the level of its own cell. The hold sigma
+went from 7.16 to 8.24 mV at tt, 27 C, 0.95 V and is within 5% of the
+samples at all ten points. The mobility factor has no instance parameter in
+the kit's subcircuit, so it is set with ``alter`` on the PSP instance ahead
+of the operating point.
+
+The read sigma of the smaller eye stays 7 to 9% low. Each eye's sigma and
+the correlation of the two eyes agree with the samples, and a normal pair
+built from the samples' own moments gives the same low figure, so the rest
+lies in the shape of the joint distribution, which a single linearisation
+cannot follow. The datasheet states it beside the curve: read sigmas 5 to
+8% larger move the read-fail figure at 0.95 V from -47.1 to between -42.8
+and -40.5.
+
+The first cheap bench for ``model_read_fail`` shared the name
+``model_cells`` with the bench of ``make model-corners``, whose runs at other
+corners then judged the row there and failed the target. The row's bench is
+``model_margins``.
+
+Own LU.b check counted whole tie strips
+---------------------------------------
+
+The check took every merged P+ region that touched a contact as a tie over
+its whole length, so a 30 um strip contacted at one end covered N+ up to
+28.6 um from its contact, and the array passed with the bitcells' tie
+contacts removed. A tie now grows only from contacts on P+ Activ and
+reaches 6 um along its Activ, the layout rules' limit on how far a
+substrate tie's Activ may extend beyond its contact (LU.d1). Growing that
+reach in 0.5 um steps with a 512-point circle took 29 s on the array, so
+the steps use 64 points, which is exact along the axes and at most 7 nm
+short over 6 um on a diagonal. The check takes about 2 s.
+
+Own wide-metal check split at corners
+-------------------------------------
+
+Runs were measured per edge pair after the wide line's side had been cut at
+every corner of the drawn metal, so a 10 nm bump or jog broke a 1.9 um run
+into two runs under 1 um. The check now measures each neighbour's extent in
+the band beside the whole wide part.
+
+Cell benches on the extracted array
+-----------------------------------
+
+Driving the array through ``arbos_iso`` raised the VDDC restore time by
+0.02 to 0.06 ns at every corner, to 0.419 ns at fs against the 0.45 ns row.
+WA falls one stage before WA_N rises, so MPH turns on while MPC still
+conducts, and the 1.2 um pull-down of WA is weaker than the old bench's
+driver. No size was changed.
+
+With the whole extracted array in the collapse bench, ngspice held its step
+to the 5 ps print step and one run took 16.8 minutes. KLU and a 20 ps step
+limit bring it to about 92 s, and no figure moved by more than 0.2 ps or
+0.2 mV (tt, 0.95 V).
+
+Adding the word lines' 30 extracted cells to the senseamp bench changed the
+order of the kit's mismatch draws, so every sample's offset moved. The
+offset sigma over 20 samples was 48.7 mV in one draw and 56.9 mV in the
+next, within the sampling error of 20 samples (about 16%) and 3.1 mV below
+the 60 mV row. Kickback rose by 5 to 8 mV at every corner, a real effect of
+removing the 7.6 fF bit-line estimate.
+
+Trapezoidal integration stops at ss, 1.08 V
+-------------------------------------------
+
+The awake decks with trapezoidal integration at ``reltol=1e-4 trtol=14``
+ran at every corner in one ``signoff run signoff/arbos.toml`` on a clone of
+commit a46d04f, except two runs at ss: the checkerboard at 1.08 V stopped
+with 'timestep too small' at 352.3 ns and the wake bench at 372.3 ns, each
+about 2.3 ns after the edge of a read, where the sense amplifiers' output
+latches regenerate. That is the point where the looser tolerances stopped
+under gear integration (note above), and the named node is again the reset
+buffer's. The access bench, at a 100 ps step limit, read without a stop at
+ss at both temperatures and at ff, -20 C with the same integration.
+
+Three settings were run on the checkerboard at ss, 1.08 V beside it:
+gear with the 1 ns limit, trapezoidal integration at the default
+``trtol`` of 7, and trapezoidal integration at ``trtol=14`` with the node
+shunt ``cshunt=1e-17``. SETTLED

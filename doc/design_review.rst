@@ -388,3 +388,92 @@ runs on edited copies, and no whole-macro run.
        a notched neighbour, a jogged side, own bumps with no neighbour, a
        notch of one line. The drawn array has no line above the width
        thresholds, so its 0 in ``array_rules`` tests nothing by itself.
+   * - E8
+     - The VDDC restore row drove WA through a 2.96 um pull-down against
+       1.2 um in ``arbos_iso``, and turned MPC off before MPH turned on, the
+       reverse of the macro, so its 0.376 ns at fs was optimistic against the
+       0.45 ns row.
+     - minor
+     - The array bench drives WA and WA_N through ``arbos_iso`` itself, with
+       WAP and ISO from kit buffers. The restore time rose by 0.02 to
+       0.06 ns at every corner and stays met, so no size changed.
+     - ``array_restore`` at tt, ss, ff, sf and fs on the extracted array:
+       0.326, 0.411, 0.267, 0.333 and 0.419 ns (0.295, 0.353, 0.247, 0.290
+       and 0.376 ns before).
+   * - E9
+     - The collapse bench loaded CK and CKB with the old flop's 13.2 um of
+       gate, WA with 9.6 fF against 27 fF extracted, and added estimated
+       wire on extracted cells (VDDC 20 fF against 10.5 fF, WL0 35 fF
+       against 26 fF). The senseamp bench added 7.6 fF on each bit line of
+       the extracted cells.
+     - minor
+     - The collapse bench simulates the extracted array with the real
+       precharge, write drivers, sense amplifiers, isolation and 22 input
+       flops, and the weak column beside it adds one column to the word line
+       and the assist controls. The senseamp bench drops the bit-line wire
+       and loads its word lines with 15 extracted cells each. Wires of the
+       schematic periphery keep estimates, each with its length stated.
+     - ``collapse`` at five corners at 0.95 and 1.32 V: every row met,
+       V_COL 11 to 33 mV lower (worst 0.670 V at ff, 0.95 V), restore slack
+       4.95 ns, written-node margin 384.7 mV. ``senseamp``: offset sigma
+       56.9 mV over 20 samples at tt (48.7 mV before, another draw of the
+       mismatch because the deck's devices changed), kickback up to 33.7 mV
+       (ff, 25.9 mV before), SAE to Q 0.673 ns at ss, -20 C, 0.95 V.
+   * - E10
+     - No whole-macro deck saved VDDC, so the collapse that the macro reaches
+       was never recorded, and I_W is judged at the DC level of an unloaded
+       switch, which VDDC has not reached when the weak cell flips.
+     - minor
+     - The checkerboard saves the 16 VDDC rails and prints the lowest VDDC of
+       the deepest and of the shallowest write (each write's own in
+       ``vddc_writes.txt`` in its run folder). At every corner the macro's
+       collapse stays 13 to 19 mV above the level that the hold and N-curve
+       benches solve (ff, 1.08 V: 0.733 to 0.737 V against 0.718 V), so
+       the hold rows are judged at a slightly deeper collapse than the macro
+       reaches, and I_W at a slightly deeper one than the weak cell sees.
+       The write itself is judged with the real pulse and switch by
+       ``weak_cell_write``.
+     - checkerboard: ``vddc_write_min_v`` and ``vddc_write_max_v`` at every
+       corner at 1.08 and 1.32 V; ``signoff sim signoff/arbos.toml hold
+       --corner tt,ss,ff,sf,fs --at vdd=1.08,1.32 --samples 0`` for the
+       bench level (datasheet, Write assist). Tests on an ideal macro.
+   * - E11
+     - Stale size reasons: ``arbos_senseamp`` gave 7 mV and 0.2 ns as
+       reasons against 48.7 mV and 0.764 ns measured, and ``arbos_iso`` and
+       the floorplan assumed a 48 um array against 63.4 um drawn.
+     - minor
+     - The sense amplifier's reasons give 0.67 ns SAE to Q at ss, -20 C,
+       0.95 V and 57 mV offset sigma, most of it from devices other than the
+       input pair, and the unsupported claims on the latch devices are
+       removed. ``arbos_iso`` gives WA's and WA_N's extracted wire (27 and
+       25 fF) and the restore time. The floorplan states the drawn array and
+       its 63.4 um strap run. The write-driver and precharge reasons were
+       checked against runs and hold (bit line discharged in 0.300 ns at ss,
+       1.08 V; restored in 0.29 ns).
+     - Read against the netlists and the runs named in the fix.
+   * - E12
+     - Traced through the netlists, RESET_N falling during a write turns
+       precharge on three gate stages after PRE_HOLD, while WL and WEN fall
+       after five, so the word being written is at risk, and the datasheet
+       did not say what RESET_N does while the macro is awake.
+     - minor
+     - The datasheet states it (Pins): the access in flight is cut, a word
+       being written holds undefined data, every other word keeps its data,
+       and the macro wakes up as after a sleep.
+     - ``make reset-awake`` (outside CI, tt, extracted array): RESET_N low
+       for 4 ns from 0.5 ns after the edge of a write to word 5 and from
+       0.8 ns after the edge of a read of word 9. Word 5 kept its old data
+       with its word line at 1.0 V, and all 16 words read back correctly
+       after each wake-up (``reset_in_write_other_errors`` and
+       ``reset_in_read_other_errors`` 0).
+   * - E13
+     - Coupling in the drawn cell: Q's Metal1 runs under the VDDC rail and
+       QB's under VDD, 83 aF against 24 aF to VDDC, so a low Q takes 14% of
+       VDDC's restore step; like bit lines of neighbouring columns couple
+       816 aF, 11.4% of a bit line.
+     - minor
+     - None now. Both are in every extracted whole-macro run, which reads
+       without error at every corner. They are margins to take when the
+       cell is next drawn (a VSS shield beside BLB fits in the 410 nm free
+       on the tie column).
+     - checkerboard and wake at every corner on the extracted array.

@@ -17,36 +17,166 @@ Settings
    :header-rows: 1
 
    * - decks
+     - start
      - integration and tolerance
      - node shunt
      - step limit
-   * - active, sleep, sleep_high
-     - gear, ``reltol=3e-4``
-     - ``cshunt=1e-17`` (0.01 fF on every node)
-     - 200 ps
-   * - checkerboard, wake
-     - gear, ``reltol=1e-4 trtol=14``
+   * - checkerboard
+     - awake
+     - trap, ``reltol=1e-4 trtol=14``
      - none
-     - 200 ps
+     - 1 ns
    * - access
-     - gear, ``reltol=1e-4``
+     - awake
+     - trap, ``reltol=1e-4``
      - none
      - 100 ps
+   * - active
+     - awake
+     - trap, ``reltol=3e-4``
+     - ``cshunt=1e-17`` (0.01 fF on every node)
+     - 1 ns
+   * - wake
+     - asleep, VDDP discharged
+     - trap, ``reltol=1e-4 trtol=14``
+     - none
+     - 200 ps
+   * - sleep, sleep_high
+     - asleep, VDDP discharged
+     - gear, ``reltol=3e-4``
+     - ``cshunt=1e-17``
+     - 200 ps
 
-The checkerboard and wake decks went back to ``reltol=1e-4`` after two of
-their runs at ss stopped at ``3e-4`` on the extracted array (design notes,
-"Timestep too small at ss on the extracted array"). At ``1e-4`` a
-checkerboard takes about 40% more time points than at ``3e-4`` (table
-below). ``reltol`` sets both the Newton convergence test and, through the
-truncation-error factor ``trtol``, the step control. The stops came from
-Newton solves, so these two decks keep the tight ``reltol`` and double
-``trtol`` from its default of 7, which lets the steps grow and saves about
-a fifth of the time points.
+An awake deck starts in the state that follows READY: VDDP at VDD, the
+sequencer's flops in the run state, the input flops holding the pins'
+levels, EN's flop at 0 and every sense amplifier's output latch cleared,
+all set with ``.ic`` (the sequencer's flops through their slave latch nodes,
+read from its synthesised netlist). Its accesses start at edge 0. The post
+script fails a run that does not start with READY high and VDDP at VDD. The
+wake bench judges the wake-up at every corner, and the 200 ps step limit
+that the VDDP ramp needs (design notes, "Step limit: timestep too small
+during wake-up at sf") stays on that bench alone.
 
 Every deck uses KLU, which takes half the time of the default solver here,
-and starts every cell and VDDP from ``.ic`` values. The design notes record
-why each setting was chosen ("Timestep too small in the whole-macro runs"
-and "Step limit: timestep too small during wake-up at sf").
+and starts every cell from ``.ic`` values. The design notes record why the
+tolerances were chosen ("Timestep too small in the whole-macro runs").
+
+Awake start, step limit and integration
+---------------------------------------
+
+Each change below was run beside the deck of commit b69866b at the same
+corner (``signoff sim`` of that commit in one folder and of the variant
+decks in another, extracted array, one thread each, six to eleven
+simulations sharing the eight cores, so the seconds are loaded figures).
+Iterations and time points are ngspice's own counts from ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - deck
+     - figures
+     - iterations
+     - accepted, rejected points
+     - seconds
+   * - checkerboard, tt, 1.08 V
+     - b69866b: asleep, gear, 200 ps
+     - 0 errors in 512 bits, split 827.9 mV, gap 212.7 ps
+     - 91,042
+     - 18,482, 5,559
+     - 2,420
+   * - the same
+     - awake, gear, 200 ps
+     - 0 errors in 512 bits
+     - 86,493
+     - 17,369, 5,359
+     - 2,394
+   * - the same
+     - awake, gear, 1 ns
+     - 0 errors, split 827.6 mV, gap 212.7 ps
+     - 77,772
+     - 14,133, 5,314
+     - 2,180
+   * - the same
+     - awake, trap, 1 ns (kept)
+     - 0 errors, split 814.6 mV (-1.6%), gap 207.1 ps (-2.6%)
+     - 56,743
+     - 10,253, 3,070
+     - 1,648
+   * - access, ss, 1.08 V, -20 C
+     - b69866b: asleep, gear, 100 ps
+     - 0 errors in 96 bits, t_access 2.4528 ns, split 875.0 mV, gap
+       226.7 ps
+     - 25,371
+     - 6,150, 1,435
+     - 534
+   * - the same
+     - awake, gear, 100 ps
+     - 0 errors, t_access 2.4335 ns (-0.8%), split 874.8 mV, gap 227.3 ps
+     - 18,837
+     - 4,341, 1,161
+     - 519
+   * - the same
+     - awake, trap, 100 ps (kept)
+     - 0 errors, t_access 2.4182 ns (-1.4%), split 866.8 mV, gap 222.1 ps
+     - 14,518
+     - 3,594, 714
+     - 406
+   * - wake, tt
+     - b69866b: gear, 200 ps
+     - 0 errors in 528 bits, t_ready 99.891 ns, split 936.7 mV, gap
+       188.3 ps
+     - 55,385
+     - 12,482, 2,858
+     - 1,491
+   * - the same
+     - trap, 200 ps (kept)
+     - 0 errors, t_ready 99.889 ns, split 936.2 mV, gap 190.4 ps
+     - 44,874
+     - 10,511, 1,812
+     - 1,281
+   * - active, tt
+     - b69866b: asleep, gear, ``reltol=3e-4``, 200 ps
+     - 0 errors in 144 bits, i_active 80.12 uA, split 967.8 mV, gap
+       187.8 ps
+     - 25,689
+     - 5,685, 1,425
+     - 533
+   * - the same
+     - awake, trap, 1 ns (kept)
+     - 0 errors in 144 bits, i_active 80.56 uA, split 939.2 mV, gap
+       189.1 ps
+     - 14,248
+     - 2,616, 745
+     - 304
+   * - checkerboard, 0.85 V, 10 MHz, tt
+     - b69866b (its CI run)
+     - 0 errors
+     - 139,298
+     - 44,631
+     -
+   * - the same
+     - awake, gear, 1 ns
+     - 0 errors in 512 bits, split 594.0 mV, gap 281.2 ps
+     - 87,428
+     - 18,072, 4,697
+     - 2,343
+   * - the same
+     - awake, trap, 1 ns (kept)
+     - 0 errors in 512 bits, split 579.6 mV (-2.4%), gap 257.5 ps (-8.4%)
+     - 65,909
+     - 14,171, 2,530
+     - 1,866
+
+The awake start alone saves 5% of the checkerboard's iterations, because
+only six of its 72 cycles went to the wake-up. The longer step limit that
+it allows saves another 10% at 50 MHz and half of the 10 MHz run, whose
+accepted points were mostly set by the limit in the idle part of each
+cycle. Trapezoidal integration takes a quarter fewer iterations again and
+rejects fewer points. It moves the access time by 1.4%, within the 2% that
+the access and model rows can take, and the split and gap by under 3%.
+Trapezoidal integration can ring on stiff nodes, so every deck was run at
+every corner with it before it was kept (CI runs below).
 
 Tolerance against a tighter run
 -------------------------------
@@ -247,16 +377,14 @@ the number of time points stays within 3% of the schematic runs.
 Model bench
 -----------
 
-The ``model`` bench runs at tt in CI, and again in the planted fault
-``cell_widths_model``. Its cell runs (three decks at five supplies, 0.7 s
-each) take 13 s and its read-path runs (two decks at five supplies) about
-185 s. Its own read of the extracted macro, the access sequence at
-``reltol=1e-4``, takes about 9 CPU-minutes and runs as a second ngspice
-process beside the block runs, so the bench takes 8.5 minutes of wall time
-and 11.3 CPU-minutes (``signoff sim signoff/arbos.toml model --corner tt``
-on commit 6b8b461, against 11.6 minutes with the read after the block
-runs). Because signoff runs the planted faults after every row, the
-fault's rerun of this bench adds its wall time to the end of CI.
+The ``model`` bench runs at tt in CI. Its cell runs hold 49 to 73 shifted
+copies of the cell and switch in each deck and take about 10 s a supply,
+its read-path runs (two decks at five supplies) about 185 s, and its own
+read of the extracted macro, the awake access sequence, runs as a second
+ngspice process beside them. The project row ``model_read_fail`` reads the
+``model_margins`` bench, the cell runs alone at 0.95 V, which takes about
+14 s, so the planted fault ``cell_widths_model`` reruns that bench and no
+longer adds the macro read to the end of CI.
 
 Budget
 ------
