@@ -311,6 +311,78 @@ above are the nominal extracted cell at 0.95 V at the worst corner of each
 row: the butterfly at fs, 85 C (read SNM 173.7 mV) and the N-curve at ss,
 -20 C (I_W 23.9 uA), both from ``signoff sim`` with no samples.
 
+Collapse in the macro
+~~~~~~~~~~~~~~~~~~~~~
+
+The checkerboard saves every column's VDDC and reports the lowest level of
+each write. The table gives the deepest and the shallowest of its 32 writes
+beside the level that the hold and N-curve benches solve for an unloaded
+switch. The macro's collapse stays 7 to 26 mV above that level, so the
+hold rows are judged at a slightly deeper collapse than the macro reaches.
+Macro figures are from the CI run named in the README (extracted array),
+bench levels from ``signoff sim signoff/arbos.toml hold --corner
+tt,ss,ff,sf,fs --at vdd=1.08,1.32 --samples 0`` on commit ce901aa
+(extracted cell and switch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - deepest write (V)
+     - shallowest write (V)
+     - hold and N-curve level (V)
+   * - tt
+     - 1.08
+     - 0.784
+     - 0.790
+     - 0.774
+   * - tt
+     - 1.32
+     - 0.914
+     - 0.921
+     - 0.900
+   * - ss
+     - 1.08
+     - 0.823
+     - 0.828
+     - 0.816
+   * - ss
+     - 1.32
+     - 0.951
+     - 0.959
+     - 0.942
+   * - ff
+     - 1.08
+     - 0.733
+     - 0.738
+     - 0.718
+   * - ff
+     - 1.32
+     - 0.863
+     - 0.868
+     - 0.842
+   * - sf
+     - 1.08
+     - 0.779
+     - 0.786
+     - 0.771
+   * - sf
+     - 1.32
+     - 0.907
+     - 0.913
+     - 0.895
+   * - fs
+     - 1.08
+     - 0.780
+     - 0.786
+     - 0.769
+   * - fs
+     - 1.32
+     - 0.913
+     - 0.920
+     - 0.896
+
 Bit-fail model
 --------------
 

@@ -589,7 +589,17 @@ under gear integration (note above), and the named node is again the reset
 buffer's. The access bench, at a 100 ps step limit, read without a stop at
 ss at both temperatures and at ff, -20 C with the same integration.
 
-Three settings were run on the checkerboard at ss, 1.08 V beside it:
-gear with the 1 ns limit, trapezoidal integration at the default
-``trtol`` of 7, and trapezoidal integration at ``trtol=14`` with the node
-shunt ``cshunt=1e-17``. SETTLED
+Three settings were run on the checkerboard at ss, 1.08 V beside it
+(``signoff sim`` of variant decks, extracted array). Gear with the 1 ns
+limit ran to the end in 80,913 iterations (0 errors in 512 bits, split
+812.1 mV, gap 225.8 ps), and so did it at sf, 1.08 V (81,195).
+Trapezoidal integration at the default ``trtol`` of 7 passed the point of
+the stop and was ended unfinished to free its core. Trapezoidal
+integration at ``trtol=14`` with the node shunt ``cshunt=1e-17`` (0.01 fF on
+every node) ran to the end in 58,381 iterations, with 0 errors, a split of
+812.8 mV and a gap of 213.5 ps. The same setting ran the wake bench at ss,
+sf and tt in about 44,800 iterations each, against 55,385 for gear at tt,
+with READY at the same time within 0.01 ns and 0 errors in 528 bits. The
+checkerboard and wake decks take it. The shunt had run the access bench
+and checkerboard at looser tolerances before (signoff notes) and adds a
+capacitance far below any node's own.

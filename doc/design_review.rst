@@ -427,8 +427,8 @@ runs on edited copies, and no whole-macro run.
      - The checkerboard saves the 16 VDDC rails and prints the lowest VDDC of
        the deepest and of the shallowest write (each write's own in
        ``vddc_writes.txt`` in its run folder). At every corner the macro's
-       collapse stays 13 to 19 mV above the level that the hold and N-curve
-       benches solve (ff, 1.08 V: 0.733 to 0.737 V against 0.718 V), so
+       collapse stays 7 to 26 mV above the level that the hold and N-curve
+       benches solve (ff, 1.08 V: 0.733 to 0.738 V against 0.718 V), so
        the hold rows are judged at a slightly deeper collapse than the macro
        reaches, and I_W at a slightly deeper one than the weak cell sees.
        The write itself is judged with the real pulse and switch by
@@ -436,7 +436,8 @@ runs on edited copies, and no whole-macro run.
      - checkerboard: ``vddc_write_min_v`` and ``vddc_write_max_v`` at every
        corner at 1.08 and 1.32 V; ``signoff sim signoff/arbos.toml hold
        --corner tt,ss,ff,sf,fs --at vdd=1.08,1.32 --samples 0`` for the
-       bench level (datasheet, Write assist). Tests on an ideal macro.
+       bench level (datasheet, Collapse in the macro). Tests on an ideal
+       macro.
    * - E11
      - Stale size reasons: ``arbos_senseamp`` gave 7 mV and 0.2 ns as
        reasons against 48.7 mV and 0.764 ns measured, and ``arbos_iso`` and

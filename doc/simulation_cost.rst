@@ -98,11 +98,47 @@ Iterations and time points are ngspice's own counts from ``rusage all``.
      - 14,133, 5,314
      - 2,180
    * - the same
-     - awake, trap, 1 ns (kept)
+     - awake, trap, 1 ns
      - 0 errors, split 814.6 mV (-1.6%), gap 207.1 ps (-2.6%)
      - 56,743
      - 10,253, 3,070
      - 1,648
+   * - checkerboard, ss, 1.08 V
+     - awake, gear, 1 ns
+     - 0 errors in 512 bits, split 812.1 mV, gap 225.8 ps
+     - 80,913
+     - 14,537, 5,371
+     - 2,464
+   * - the same
+     - awake, trap, 1 ns
+     - stopped at 352.3 ns (design notes)
+     -
+     -
+     -
+   * - the same
+     - awake, trap with the node shunt, 1 ns (kept)
+     - 0 errors, split 812.8 mV, gap 213.5 ps (-5.5%)
+     - 58,381
+     - 10,386, 3,220
+     - 1,980
+   * - checkerboard, sf, 1.08 V
+     - awake, gear, 1 ns
+     - 0 errors in 512 bits, split 728.6 mV, gap 205.7 ps
+     - 81,195
+     - 14,542, 5,566
+     - 2,496
+   * - the same
+     - awake, trap with the node shunt, 1 ns (kept)
+     - 0 errors, split 715.0 mV (-1.9%), gap 200.0 ps (-2.8%)
+     - 58,647
+     - 10,477, 3,220
+     - 1,214
+   * - checkerboard, tt, 1.2 V
+     - awake, trap with the node shunt, 1 ns (kept)
+     - 0 errors in 512 bits, split 931.1 mV, gap 183.8 ps
+     - 57,789
+     - 10,476, 3,217
+     - 1,192
    * - access, ss, 1.08 V, -20 C
      - b69866b: asleep, gear, 100 ps
      - 0 errors in 96 bits, t_access 2.4528 ns, split 875.0 mV, gap
@@ -130,11 +166,24 @@ Iterations and time points are ngspice's own counts from ``rusage all``.
      - 12,482, 2,858
      - 1,491
    * - the same
-     - trap, 200 ps (kept)
-     - 0 errors, t_ready 99.889 ns, split 936.2 mV, gap 190.4 ps
+     - trap, 200 ps
+     - 0 errors, t_ready 99.889 ns, split 936.2 mV, gap 190.4 ps; stopped
+       at ss (design notes)
      - 44,874
      - 10,511, 1,812
      - 1,281
+   * - the same
+     - trap with the node shunt, 200 ps (kept)
+     - 0 errors, t_ready 99.889 ns, split 937.9 mV, gap 184.0 ps (-2.3%)
+     - 44,763
+     - 10,489, 1,806
+     - 924
+   * - wake, ss and sf
+     - trap with the node shunt, 200 ps (kept)
+     - 0 errors in 528 bits, t_ready 100.02 and 99.94 ns
+     - 44,981 and 44,686
+     - 10,291 and 10,376, 1,798 and 1,782
+     - 917 and 930
    * - active, tt
      - b69866b: asleep, gear, ``reltol=3e-4``, 200 ps
      - 0 errors in 144 bits, i_active 80.12 uA, split 967.8 mV, gap
@@ -162,11 +211,17 @@ Iterations and time points are ngspice's own counts from ``rusage all``.
      - 18,072, 4,697
      - 2,343
    * - the same
-     - awake, trap, 1 ns (kept)
+     - awake, trap, 1 ns
      - 0 errors in 512 bits, split 579.6 mV (-2.4%), gap 257.5 ps (-8.4%)
      - 65,909
      - 14,171, 2,530
      - 1,866
+   * - the same
+     - awake, trap with the node shunt, 1 ns (kept)
+     - 0 errors in 512 bits, split 585.9 mV (-1.4%), gap 259.9 ps (-7.6%)
+     - 65,857
+     - 14,179, 2,535
+     - 1,344
 
 The awake start alone saves 5% of the checkerboard's iterations, because
 only six of its 72 cycles went to the wake-up. The longer step limit that
@@ -174,9 +229,13 @@ it allows saves another 10% at 50 MHz and half of the 10 MHz run, whose
 accepted points were mostly set by the limit in the idle part of each
 cycle. Trapezoidal integration takes a quarter fewer iterations again and
 rejects fewer points. It moves the access time by 1.4%, within the 2% that
-the access and model rows can take, and the split and gap by under 3%.
-Trapezoidal integration can ring on stiff nodes, so every deck was run at
-every corner with it before it was kept (CI runs below).
+the access and model rows can take. It shortens the WL to precharge gap by
+2 to 6% at 50 MHz and by 8% at 0.85 V, 10 MHz, where no row judges the gap,
+and it moves the split by under 2.5%. Without the node shunt it stopped the
+checkerboard and the wake bench at ss, 1.08 V, and ran every other corner
+(``signoff run signoff/arbos.toml`` on a clone of commit a46d04f); with the
+shunt both ran at ss (design notes, "Trapezoidal integration stops at ss,
+1.08 V"). The access bench needs no shunt at its 100 ps limit.
 
 Tolerance against a tighter run
 -------------------------------
@@ -388,6 +447,34 @@ longer adds the macro read to the end of CI.
 
 Budget
 ------
+
+``.ci/run`` on a clean clone of commit ce901aa (awake decks, trapezoidal
+integration), run alone on the eight cores with ``time`` and an empty HOME,
+took 88.3 minutes of wall time and 600.3 CPU-minutes (user 592.3, system
+8.0). It ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the
+macro, with all 49 rows met and only the planted fault ``cell_widths``
+open. Its 23 whole-macro runs took 981,778 Newton iterations, 197,810
+accepted and 49,759 rejected time points in all (``bench/cost.py``), 64.7%
+of the 1,517,683 iterations of the CI run of commit b69866b, which meets
+the target of two thirds. Each 50 MHz checkerboard took 52,584 to 61,051
+iterations and 19.0 to 24.8 minutes of simulation, the 10 MHz run 65,857
+and 23.9 minutes, each wake run about 44,000 and 17.4 to 18.7 minutes.
+
+The 60-minute target for the wall time is missed. The rows of the macro
+took 76.7 minutes and its planted faults 8.3 minutes. The whole-macro runs
+ended about 56 minutes into the macro's run. The rest was set by short
+runs queued behind them: the senseamp bench, which now loads its word lines
+with 30 extracted cells and costs about twice as much (26 runs), the
+collapse bench on the extracted array, ``inreg_timing``, and then the
+rerun of the 2,000 read-SNM samples of ``rsnm_spread`` for the planted fault
+``cell_widths``, which ran on two cores for most of its 8 minutes. The
+model's fault no longer reruns the macro read. The wall time and the
+per-run budget of 20 minutes stay in ``signoff/pending`` under
+``sim-time-budget``.
+
+Earlier CI runs
+~~~~~~~~~~~~~~~
+
 
 The budget is 20 CPU-minutes for each whole-macro run at 50 MHz, and
 60 minutes of CI wall time on eight cores before the array is extracted in

@@ -646,25 +646,17 @@ def test_cell_not_at_its_preset_fails(environment, fails, bench):
 
 # collapse reached in the writes
 
-def test_vddc_deepest_and_shallowest_write(environment, figures):
+@pytest.mark.parametrize("deep, shallow", [(3, -2), (-2, 3)])
+def test_vddc_deepest_and_shallowest_write(environment, figures, deep, shallow):
     ideal = IdealMacro("checkerboard")
     writes = ideal.writes()
-    ideal.vddc_low = {writes[3]: 0.5 * VDD, writes[-2]: 0.8 * VDD}
+    ideal.vddc_low = {writes[deep]: 0.5 * VDD, writes[shallow]: 0.8 * VDD}
     result = figures(ideal)
     assert result["vddc_write_min_v"] == pytest.approx(0.5 * VDD, abs=1e-6)
     assert result["vddc_write_max_v"] == pytest.approx(0.8 * VDD, abs=1e-6)
     listed = (environment / "vddc_writes.txt").read_text().splitlines()
     assert len(listed) == len(writes)
-    assert listed[3] == f"cycle {writes[3]} lowest VDDC {0.5 * VDD:.4f} V"
-
-
-def test_vddc_in_the_other_order(environment, figures):
-    ideal = IdealMacro("checkerboard")
-    writes = ideal.writes()
-    ideal.vddc_low = {writes[3]: 0.8 * VDD, writes[-2]: 0.5 * VDD}
-    result = figures(ideal)
-    assert result["vddc_write_min_v"] == pytest.approx(0.5 * VDD, abs=1e-6)
-    assert result["vddc_write_max_v"] == pytest.approx(0.8 * VDD, abs=1e-6)
+    assert listed[deep] == f"cycle {writes[deep]} lowest VDDC {0.5 * VDD:.4f} V"
 
 
 def test_vddc_column_missing_fails(environment, fails):
