@@ -51,8 +51,7 @@ def main(argv):
         if missing or row["aborted"]:
             raise SystemExit(f"{log}: {'stopped early' if row['aborted'] else 'no ' + ', '.join(missing)}")
         for k in FIELDS:
-            totals[k] += row[k] or 0.0
-    totals["peak_mb"] = max(read_log(log)["peak_mb"] or 0.0 for log in logs)
+            totals[k] = max(totals[k], row[k] or 0.0) if k == "peak_mb" else totals[k] + (row[k] or 0.0)
     print(f"{f'total of {len(logs)} runs (largest size)':55s} " + " ".join(f"{totals[k]:10.0f}" for k in FIELDS))
 
 

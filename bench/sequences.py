@@ -192,21 +192,20 @@ def reset_awake():
         seq.write(address, values[address])
 
     # word 5 may keep its data or take the new word; the others must keep theirs
+    def read_back():
+        seq.idle(WAKE_EDGES)
+        for address in range(WORDS):
+            seq.read(address, values[address])
+            if address == 5:
+                seq.cycles[-1].other = values[5] ^ MASK
+
     seq.write(5, values[5] ^ MASK)
     seq.cycles[-1].reset = RESET_IN_WRITE_NS
-    seq.idle(WAKE_EDGES)
-    for address in range(WORDS):
-        seq.read(address, values[address])
-        if address == 5:
-            seq.cycles[-1].other = values[5] ^ MASK
+    read_back()
 
     # the read is cut, so its own Q is not judged
     seq.add(en=1, address=9, reset=RESET_IN_READ_NS, note="read cut by reset")
-    seq.idle(WAKE_EDGES)
-    for address in range(WORDS):
-        seq.read(address, values[address])
-        if address == 5:
-            seq.cycles[-1].other = values[5] ^ MASK
+    read_back()
     seq.idle(1)
     return seq
 
