@@ -18,9 +18,16 @@ floorplan's estimated wire loads (signoff reports such rows as "met on the
 schematic"). "Schematic" means that no drawn block was in the run. Unless a
 figure names another run, it comes from ``.ci/run`` on a clean clone of
 commit 2f44e25 (2026-12-26), whose figures are those of the CI run of
-commit db68620 as well. The model's figures come from the ``model``
+commit db68620 as well. The tables of timing, currents and sense amplifier
+were not redrawn from the CI run of commit ce901aa, which changed the
+whole-macro decks' integration and start and the cell benches' loads. Its
+figures are in the README's Results table and move these by under 3%,
+except the sense amplifier's offset sigma (56.9 mV, another mismatch
+draw), its kickback (33.7 mV) and SAE to Q (0.673 ns at ss, -20 C,
+0.95 V), and the VDDC restore of the drawn array (0.419 ns at fs). The
+model's figures come from the ``model``
 bench at tt (``signoff sim signoff/arbos.toml model --corner tt``, run on
-the working tree of this change) unless they name another run. The plots are drawn by ``doc/plots.py`` from the runs that
+commit eff4d70) unless they name another run. The plots are drawn by ``doc/plots.py`` from the runs that
 each caption names, which ``make plots`` repeats.
 
 Block diagram
@@ -490,7 +497,7 @@ five supplies in the alpha-power form :math:`t = k V / (V - V_T)^\alpha`.
 
 The table comes from ``signoff sim signoff/arbos.toml model_margins
 --corner tt --at vdd=0.85,0.95,1.08,1.2,1.32`` and the curve from the ``model``
-bench at tt, both run on the working tree of this change, which give the
+bench at tt, both run on commit eff4d70, which give the
 same figures.
 The read figures carry a remaining error of the read sigma, about 5% eye
 by eye and 8% on the smaller eye (Accuracy against the samples), which
@@ -500,7 +507,7 @@ measure. They extrapolate a linear sensitivity to 8 sigma and beyond, so
 they rank the failure modes and the supplies and are no yield figure.
 Write is the first mode to fail at low supply at tt, and read at fs, 85 C
 (-34.2 for read against -37.4 for write at 0.95 V, ``make model-corners``,
-run on the working tree of this change).
+run on commit eff4d70).
 
 The bench prints, for each supply, the mean and sigma of each eye and of
 each write direction (``rsnm_upper_mean_mv_0v95``,
@@ -521,13 +528,13 @@ The model's margins against the 200-sample rows at 0.95 V are below. Both
 means are the smaller eye (or I_W direction) over the floor, 25 mV for
 the SNM and zero for I_W, and both sigmas are that of the smaller eye.
 The samples' figures come from the CI run. Four of its points were
-obtained again on the working tree of this change, with the same figures:
+obtained again on commit eff4d70, with the same figures:
 the read SNM at tt, -20 and 85 C (``signoff sim signoff/arbos.toml rsnm
 --samples 200 --corner tt --at vdd=0.95 --at temp=-20,85``), I_W at tt,
 -20 C (``nwrite`` likewise at ``--at temp=-20``) and the hold SNM at fs,
 85 C (``hold`` likewise at ``--corner fs --at temp=85``). The model's
 figures come from ``make model-corners`` (the cell runs alone at each
-corner and temperature, run on the working tree of this change). The
+corner and temperature, run on commit eff4d70). The
 means agree within about 1 mV and 0.5 uA. The hold SNM sigma is within
 5% at every point, the largest gaps being 4.7% at tt and ff, 85 C. The
 read SNM sigma of the smaller eye is 7 to 9% below the samples, and the
@@ -673,7 +680,7 @@ bench, the cell runs alone at 0.95 V.
 The model's access time at tt, 1.2 V, 27 C is 1.521 ns against
 1.525 ns for the extracted macro's own read in the same bench, an error
 of 0.24% against the row's 15% (row ``model_access``, ``model`` bench at
-tt, run on the working tree of this change).
+tt, run on commit eff4d70).
 
 Wake-up
 -------
