@@ -15,6 +15,9 @@ xmpr sr sl VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u
 * output precharge: minimum, restores the outputs within the low phase
 xmcl sl SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 xmcr sr SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
+* input-pair drains precharged too, so the pair integrates from VDDP after SAE
+xmxl xl SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
+xmxr xr SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 
 * set and reset: equal on both outputs to keep the latch load symmetric,
 * and four times the keeper NMOS so that a set wins at fs
