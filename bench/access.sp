@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 vseq vddseq 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reset never asserted
-vrst reset_src 0 {vdd}
+* reset released a quarter period before edge 0
+vrst reset_src 0 pwl(0 0 {0.25*tp} 0 {0.25*tp+100p} {vdd})
 xbrst reset_n reset_src vbench 0 sg13g2_buf_4
 
 * clock
@@ -21,88 +21,96 @@ vclk clk_src 0 pwl(0 0 {0.5*tp-100p/2} 0 {0.5*tp+100p/2} {vdd} {1*tp-100p/2} {vd
 + {6.5*tp-100p/2} 0 {6.5*tp+100p/2} {vdd} {7*tp-100p/2} {vdd} {7*tp+100p/2} 0 {7.5*tp-100p/2} 0
 + {7.5*tp+100p/2} {vdd} {8*tp-100p/2} {vdd} {8*tp+100p/2} 0 {8.5*tp-100p/2} 0 {8.5*tp+100p/2} {vdd}
 + {9*tp-100p/2} {vdd} {9*tp+100p/2} 0 {9.5*tp-100p/2} 0 {9.5*tp+100p/2} {vdd} {10*tp-100p/2} {vdd}
-+ {10*tp+100p/2} 0 {10.5*tp-100p/2} 0 {10.5*tp+100p/2} {vdd} {11*tp-100p/2} {vdd} {11*tp+100p/2} 0)
++ {10*tp+100p/2} 0 {10.5*tp-100p/2} 0 {10.5*tp+100p/2} {vdd} {11*tp-100p/2} {vdd} {11*tp+100p/2} 0
++ {11.5*tp-100p/2} 0 {11.5*tp+100p/2} {vdd} {12*tp-100p/2} {vdd} {12*tp+100p/2} 0 {12.5*tp-100p/2} 0
++ {12.5*tp+100p/2} {vdd} {13*tp-100p/2} {vdd} {13*tp+100p/2} 0 {13.5*tp-100p/2} 0 {13.5*tp+100p/2}
++ {vdd} {14*tp-100p/2} {vdd} {14*tp+100p/2} 0 {14.5*tp-100p/2} 0 {14.5*tp+100p/2} {vdd}
++ {15*tp-100p/2} {vdd} {15*tp+100p/2} 0 {15.5*tp-100p/2} 0 {15.5*tp+100p/2} {vdd} {16*tp-100p/2}
++ {vdd} {16*tp+100p/2} 0 {16.5*tp-100p/2} 0 {16.5*tp+100p/2} {vdd} {17*tp-100p/2} {vdd}
++ {17*tp+100p/2} 0)
 xbclk clk clk_src vbench 0 sg13g2_buf_8
 
 * inputs, changed exactly one hold time after the edge
-vsleep sleep_src 0 pwl(0 0)
+vsleep sleep_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0)
 xbsleep sleep sleep_src vbench 0 sg13g2_buf_4
-ven en_src 0 pwl(0 {vdd} {9.5*tp+0.3n-100p/2} {vdd} {9.5*tp+0.3n+100p/2} 0)
+ven en_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {15.5*tp+0.3n-100p/2} {vdd}
++ {15.5*tp+0.3n+100p/2} 0)
 xben en en_src vbench 0 sg13g2_buf_4
-vwe we_src 0 pwl(0 {vdd} {1.5*tp+0.3n-100p/2} {vdd} {1.5*tp+0.3n+100p/2} 0 {4.5*tp+0.3n-100p/2} 0
-+ {4.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd} {6.5*tp+0.3n+100p/2} 0)
+vwe we_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {10.5*tp+0.3n-100p/2} 0 {10.5*tp+0.3n+100p/2} {vdd} {12.5*tp+0.3n-100p/2}
++ {vdd} {12.5*tp+0.3n+100p/2} 0)
 xbwe we we_src vbench 0 sg13g2_buf_4
-va0 a0_src 0 pwl(0 0 {0.5*tp+0.3n-100p/2} 0 {0.5*tp+0.3n+100p/2} {vdd} {1.5*tp+0.3n-100p/2} {vdd}
-+ {1.5*tp+0.3n+100p/2} 0 {2.5*tp+0.3n-100p/2} 0 {2.5*tp+0.3n+100p/2} {vdd} {3.5*tp+0.3n-100p/2}
-+ {vdd} {3.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd}
-+ {6.5*tp+0.3n-100p/2} {vdd} {6.5*tp+0.3n+100p/2} 0 {7.5*tp+0.3n-100p/2} 0 {7.5*tp+0.3n+100p/2}
-+ {vdd} {8.5*tp+0.3n-100p/2} {vdd} {8.5*tp+0.3n+100p/2} 0)
+va0 a0_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba0 a0 a0_src vbench 0 sg13g2_buf_4
-va1 a1_src 0 pwl(0 0 {0.5*tp+0.3n-100p/2} 0 {0.5*tp+0.3n+100p/2} {vdd} {1.5*tp+0.3n-100p/2} {vdd}
-+ {1.5*tp+0.3n+100p/2} 0 {2.5*tp+0.3n-100p/2} 0 {2.5*tp+0.3n+100p/2} {vdd} {3.5*tp+0.3n-100p/2}
-+ {vdd} {3.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd}
-+ {6.5*tp+0.3n-100p/2} {vdd} {6.5*tp+0.3n+100p/2} 0 {7.5*tp+0.3n-100p/2} 0 {7.5*tp+0.3n+100p/2}
-+ {vdd} {8.5*tp+0.3n-100p/2} {vdd} {8.5*tp+0.3n+100p/2} 0)
+va1 a1_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba1 a1 a1_src vbench 0 sg13g2_buf_4
-va2 a2_src 0 pwl(0 0 {0.5*tp+0.3n-100p/2} 0 {0.5*tp+0.3n+100p/2} {vdd} {1.5*tp+0.3n-100p/2} {vdd}
-+ {1.5*tp+0.3n+100p/2} 0 {2.5*tp+0.3n-100p/2} 0 {2.5*tp+0.3n+100p/2} {vdd} {3.5*tp+0.3n-100p/2}
-+ {vdd} {3.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd}
-+ {6.5*tp+0.3n-100p/2} {vdd} {6.5*tp+0.3n+100p/2} 0 {7.5*tp+0.3n-100p/2} 0 {7.5*tp+0.3n+100p/2}
-+ {vdd} {8.5*tp+0.3n-100p/2} {vdd} {8.5*tp+0.3n+100p/2} 0)
+va2 a2_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba2 a2 a2_src vbench 0 sg13g2_buf_4
-va3 a3_src 0 pwl(0 0 {0.5*tp+0.3n-100p/2} 0 {0.5*tp+0.3n+100p/2} {vdd} {1.5*tp+0.3n-100p/2} {vdd}
-+ {1.5*tp+0.3n+100p/2} 0 {2.5*tp+0.3n-100p/2} 0 {2.5*tp+0.3n+100p/2} {vdd} {3.5*tp+0.3n-100p/2}
-+ {vdd} {3.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd}
-+ {6.5*tp+0.3n-100p/2} {vdd} {6.5*tp+0.3n+100p/2} 0 {7.5*tp+0.3n-100p/2} 0 {7.5*tp+0.3n+100p/2}
-+ {vdd} {8.5*tp+0.3n-100p/2} {vdd} {8.5*tp+0.3n+100p/2} 0)
+va3 a3_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
++ {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
++ {vdd} {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd}
++ {12.5*tp+0.3n-100p/2} {vdd} {12.5*tp+0.3n+100p/2} 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2}
++ {vdd} {14.5*tp+0.3n-100p/2} {vdd} {14.5*tp+0.3n+100p/2} 0)
 xba3 a3 a3_src vbench 0 sg13g2_buf_4
-vd0 d0_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd0 d0_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd0 d0 d0_src vbench 0 sg13g2_buf_4
-vd1 d1_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd1 d1_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd1 d1 d1_src vbench 0 sg13g2_buf_4
-vd2 d2_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd2 d2_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd2 d2 d2_src vbench 0 sg13g2_buf_4
-vd3 d3_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd3 d3_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd3 d3 d3_src vbench 0 sg13g2_buf_4
-vd4 d4_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd4 d4_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd4 d4 d4_src vbench 0 sg13g2_buf_4
-vd5 d5_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd5 d5_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd5 d5 d5_src vbench 0 sg13g2_buf_4
-vd6 d6_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd6 d6_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd6 d6 d6_src vbench 0 sg13g2_buf_4
-vd7 d7_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd7 d7_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd7 d7 d7_src vbench 0 sg13g2_buf_4
-vd8 d8_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd8 d8_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd8 d8 d8_src vbench 0 sg13g2_buf_4
-vd9 d9_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd9 d9_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd9 d9 d9_src vbench 0 sg13g2_buf_4
-vd10 d10_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd10 d10_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd10 d10 d10_src vbench 0 sg13g2_buf_4
-vd11 d11_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd11 d11_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd11 d11 d11_src vbench 0 sg13g2_buf_4
-vd12 d12_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd12 d12_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd12 d12 d12_src vbench 0 sg13g2_buf_4
-vd13 d13_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd13 d13_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd13 d13 d13_src vbench 0 sg13g2_buf_4
-vd14 d14_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd14 d14_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd14 d14 d14_src vbench 0 sg13g2_buf_4
-vd15 d15_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0 {5.5*tp+0.3n-100p/2} 0
-+ {5.5*tp+0.3n+100p/2} {vdd})
+vd15 d15_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {6.5*tp+0.3n-100p/2} {vdd}
++ {6.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd})
 xbd15 d15 d15_src vbench 0 sg13g2_buf_4
 
 * each Q drives a standard-cell input and wire
@@ -407,57 +415,9 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 .ic v(xarr.xc15_14.q)=0 v(xarr.xc15_14.qb)={vdd}
 .ic v(xarr.xc15_15.q)=0 v(xarr.xc15_15.qb)={vdd}
 .ic v(xarr.vddc0)={vdd} v(xarr.vddc1)={vdd} v(xarr.vddc2)={vdd} v(xarr.vddc3)={vdd} v(xarr.vddc4)={vdd} v(xarr.vddc5)={vdd} v(xarr.vddc6)={vdd} v(xarr.vddc7)={vdd} v(xarr.vddc8)={vdd} v(xarr.vddc9)={vdd} v(xarr.vddc10)={vdd} v(xarr.vddc11)={vdd} v(xarr.vddc12)={vdd} v(xarr.vddc13)={vdd} v(xarr.vddc14)={vdd} v(xarr.vddc15)={vdd}
+.ic v(xdut.vddp)=0
 
-* awake: VDDP up, sequencer after READY, periphery latches as after wake-up
-.ic v(xdut.vddp)={vdd}
-.ic v(xdut.xseq.x14.net5)={vdd} v(xdut.xseq.x14.net2)=0
-.ic v(xdut.xseq.x15.net5)={vdd} v(xdut.xseq.x15.net2)=0
-.ic v(xdut.xseq.x16.net5)={vdd} v(xdut.xseq.x16.net2)=0
-.ic v(xdut.xseq.x17.net5)=0 v(xdut.xseq.x17.net2)={vdd}
-.ic v(xdut.xseq.x18.net5)={vdd} v(xdut.xseq.x18.net2)=0
-.ic v(xdut.xseq.x19.net5)={vdd} v(xdut.xseq.x19.net2)=0
-.ic v(xdut.xseq.x20.net5)={vdd} v(xdut.xseq.x20.net2)=0
-.ic v(xdut.xseq.x21.net5)={vdd} v(xdut.xseq.x21.net2)=0
-.ic v(xdut.xren.s1)={vdd} v(xdut.en_q)=0
-.ic v(xdut.xrwe.s1)=0 v(xdut.we_q)={vdd}
-.ic v(xdut.xra0.s1)={vdd} v(xdut.aq0)=0
-.ic v(xdut.xra1.s1)={vdd} v(xdut.aq1)=0
-.ic v(xdut.xra2.s1)={vdd} v(xdut.aq2)=0
-.ic v(xdut.xra3.s1)={vdd} v(xdut.aq3)=0
-.ic v(xdut.xrd0.s1)=0 v(xdut.dq0)={vdd}
-.ic v(xdut.xrd1.s1)=0 v(xdut.dq1)={vdd}
-.ic v(xdut.xrd2.s1)=0 v(xdut.dq2)={vdd}
-.ic v(xdut.xrd3.s1)=0 v(xdut.dq3)={vdd}
-.ic v(xdut.xrd4.s1)=0 v(xdut.dq4)={vdd}
-.ic v(xdut.xrd5.s1)=0 v(xdut.dq5)={vdd}
-.ic v(xdut.xrd6.s1)=0 v(xdut.dq6)={vdd}
-.ic v(xdut.xrd7.s1)=0 v(xdut.dq7)={vdd}
-.ic v(xdut.xrd8.s1)=0 v(xdut.dq8)={vdd}
-.ic v(xdut.xrd9.s1)=0 v(xdut.dq9)={vdd}
-.ic v(xdut.xrd10.s1)=0 v(xdut.dq10)={vdd}
-.ic v(xdut.xrd11.s1)=0 v(xdut.dq11)={vdd}
-.ic v(xdut.xrd12.s1)=0 v(xdut.dq12)={vdd}
-.ic v(xdut.xrd13.s1)=0 v(xdut.dq13)={vdd}
-.ic v(xdut.xrd14.s1)=0 v(xdut.dq14)={vdd}
-.ic v(xdut.xrd15.s1)=0 v(xdut.dq15)={vdd}
-.ic v(xdut.qp0)=0 v(xdut.xsa0.qb)={vdd}
-.ic v(xdut.qp1)=0 v(xdut.xsa1.qb)={vdd}
-.ic v(xdut.qp2)=0 v(xdut.xsa2.qb)={vdd}
-.ic v(xdut.qp3)=0 v(xdut.xsa3.qb)={vdd}
-.ic v(xdut.qp4)=0 v(xdut.xsa4.qb)={vdd}
-.ic v(xdut.qp5)=0 v(xdut.xsa5.qb)={vdd}
-.ic v(xdut.qp6)=0 v(xdut.xsa6.qb)={vdd}
-.ic v(xdut.qp7)=0 v(xdut.xsa7.qb)={vdd}
-.ic v(xdut.qp8)=0 v(xdut.xsa8.qb)={vdd}
-.ic v(xdut.qp9)=0 v(xdut.xsa9.qb)={vdd}
-.ic v(xdut.qp10)=0 v(xdut.xsa10.qb)={vdd}
-.ic v(xdut.qp11)=0 v(xdut.xsa11.qb)={vdd}
-.ic v(xdut.qp12)=0 v(xdut.xsa12.qb)={vdd}
-.ic v(xdut.qp13)=0 v(xdut.xsa13.qb)={vdd}
-.ic v(xdut.qp14)=0 v(xdut.xsa14.qb)={vdd}
-.ic v(xdut.qp15)=0 v(xdut.xsa15.qb)={vdd}
-
-.csparam tstop = {11.2*tp}
+.csparam tstop = {17.2*tp}
 .csparam supply = {vdd}
 * KLU takes half the time of the default solver here
 .options klu method=trap reltol=1e-4

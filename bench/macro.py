@@ -100,12 +100,20 @@ class Run:
                 raise ValueError(f"cell {row},{column} starts at {start:.3f} V, not at its preset "
                                  f"{stored * self.vdd:.3f} V: the deck's .ic did not reach the array")
 
-    # an awake deck whose presets missed would start asleep or with VDDP low
+    # an awake deck whose presets missed would be asleep or have VDDP low at edge 0, or
+    # drop READY later; time zero proves nothing, because the deck's .ic sets it
     def check_awake(self):
-        ready, vddp = float(self.wave["v(ready)"][0]), float(self.wave["v(xdut.vddp)"][0])
+        first = self.edge(0)
+        ready, vddp = self.at("v(ready)", first), self.at("v(xdut.vddp)", first)
         if ready < 0.9 * self.vdd or vddp < 0.95 * self.vdd:
-            raise ValueError(f"the awake deck starts with READY at {ready:.3f} V and VDDP at {vddp:.3f} V: "
+            raise ValueError(f"the awake deck has READY at {ready:.3f} V and VDDP at {vddp:.3f} V at edge 0: "
                              "its .ic presets did not put the macro in the awake state")
+        pulses = [k for k, c in enumerate(self.seq.cycles) if c.reset is not None]
+        stop = self.edge(pulses[0]) if pulses else self.time[-1]
+        mask = self.window(0, stop)
+        falls = crossings(self.time[mask], self.wave["v(ready)"][mask], self.vdd / 2, False)
+        if len(falls):
+            raise ValueError(f"READY falls at {falls[0]:.4g} s in an awake run")
 
     def edge(self, k):
         return (k + 0.5) * self.tp
@@ -368,6 +376,8 @@ def main(argv):
             figures[f"reset_in_{kind}_word5_state"] = min(states) if states else math.nan
     if bench == "access":
         figures["t_access_ns"] = run.t_access_ns()
+        figures["t_ready_ns"] = run.t_ready_ns()
+        figures["vddp_edge4_pct"] = run.vddp_edge4_pct()
     if bench == "wake":
         figures["t_ready_ns"] = run.t_ready_ns()
         figures["vddp_edge4_pct"] = run.vddp_edge4_pct()

@@ -6,7 +6,8 @@ Cycle k holds the inputs that the rising clock edge k samples. Edge k is at
 bench also checks the hold. An asleep sequence starts from reset with VDDP
 discharged, and reset is released before edge 0. An awake one starts in the
 state that follows READY, with VDDP up, so that its accesses begin at
-edge 0; the wake bench is the one that judges the wake-up. SLEEP, where it
+edge 0. The wake bench judges the wake-up at every corner, and the access
+bench wakes the macro at slow-hot and fast-cold before its reads. SLEEP, where it
 falls, falls right after an edge, which is the worst alignment for the
 release-to-ready time.
 """
@@ -101,9 +102,10 @@ def checkerboard():
 
 
 def access():
+    # asleep start: the access runs wake the macro at slow-hot and fast-cold
     seq = Sequence("access")
     seq.cells = [address_word(a) for a in range(WORDS)]
-    seq.awake = True
+    seq.wake()
     # nearest and farthest words, every read toggles every bit of Q
     seq.write(0, MASK)
     seq.write(15, 0)
@@ -133,9 +135,11 @@ def wake():
     values[3] ^= MASK
     seq.enter_sleep(("write", 3, values[3]))
 
-    # short sleep with the clock stopped, then the second wake-up
+    # short sleep with the clock stopped, then the second wake-up with a write first
     seq.idle(3, sleep=1, clock=False)
     seq.wake()
+    values[12] ^= MASK
+    seq.write(12, values[12])
     for address in range(WORDS):
         seq.read(address, values[address])
 

@@ -57,20 +57,22 @@ vclk clk_src 0 pwl(0 0 {0.5*tp-100p/2} 0 {0.5*tp+100p/2} {vdd} {1*tp-100p/2} {vd
 + {vdd} {52*tp-100p/2} {vdd} {52*tp+100p/2} 0 {52.5*tp-100p/2} 0 {52.5*tp+100p/2} {vdd}
 + {53*tp-100p/2} {vdd} {53*tp+100p/2} 0 {53.5*tp-100p/2} 0 {53.5*tp+100p/2} {vdd} {54*tp-100p/2}
 + {vdd} {54*tp+100p/2} 0 {54.5*tp-100p/2} 0 {54.5*tp+100p/2} {vdd} {55*tp-100p/2} {vdd}
-+ {55*tp+100p/2} 0 {55.5*tp-100p/2} 0 {55.5*tp+100p/2} {vdd} {56*tp-100p/2} {vdd} {56*tp+100p/2} 0)
++ {55*tp+100p/2} 0 {55.5*tp-100p/2} 0 {55.5*tp+100p/2} {vdd} {56*tp-100p/2} {vdd} {56*tp+100p/2} 0
++ {56.5*tp-100p/2} 0 {56.5*tp+100p/2} {vdd} {57*tp-100p/2} {vdd} {57*tp+100p/2} 0)
 xbclk clk clk_src vbench 0 sg13g2_buf_8
 
 * inputs, changed exactly one hold time after the edge
 vsleep sleep_src 0 pwl(0 {vdd} {0.5*tp+0.3n-100p/2} {vdd} {0.5*tp+0.3n+100p/2} 0
 + {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {29.5*tp+0.3n-100p/2} {vdd}
-+ {29.5*tp+0.3n+100p/2} 0 {50.5*tp+0.3n-100p/2} 0 {50.5*tp+0.3n+100p/2} {vdd})
++ {29.5*tp+0.3n+100p/2} 0 {51.5*tp+0.3n-100p/2} 0 {51.5*tp+0.3n+100p/2} {vdd})
 xbsleep sleep sleep_src vbench 0 sg13g2_buf_4
 ven en_src 0 pwl(0 0 {5.5*tp+0.3n-100p/2} 0 {5.5*tp+0.3n+100p/2} {vdd} {22.5*tp+0.3n-100p/2} {vdd}
-+ {22.5*tp+0.3n+100p/2} 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd} {51.5*tp+0.3n-100p/2}
-+ {vdd} {51.5*tp+0.3n+100p/2} 0)
++ {22.5*tp+0.3n+100p/2} 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd} {52.5*tp+0.3n-100p/2}
++ {vdd} {52.5*tp+0.3n+100p/2} 0)
 xben en en_src vbench 0 sg13g2_buf_4
 vwe we_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {22.5*tp+0.3n-100p/2} {vdd}
-+ {22.5*tp+0.3n+100p/2} 0)
++ {22.5*tp+0.3n+100p/2} 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd} {35.5*tp+0.3n-100p/2}
++ {vdd} {35.5*tp+0.3n+100p/2} 0)
 xbwe we we_src vbench 0 sg13g2_buf_4
 va0 a0_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0.3n-100p/2} {vdd}
 + {7.5*tp+0.3n+100p/2} 0 {8.5*tp+0.3n-100p/2} 0 {8.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2}
@@ -81,68 +83,78 @@ va0 a0_src 0 pwl(0 0 {6.5*tp+0.3n-100p/2} 0 {6.5*tp+0.3n+100p/2} {vdd} {7.5*tp+0
 + {16.5*tp+0.3n-100p/2} 0 {16.5*tp+0.3n+100p/2} {vdd} {17.5*tp+0.3n-100p/2} {vdd}
 + {17.5*tp+0.3n+100p/2} 0 {18.5*tp+0.3n-100p/2} 0 {18.5*tp+0.3n+100p/2} {vdd} {19.5*tp+0.3n-100p/2}
 + {vdd} {19.5*tp+0.3n+100p/2} 0 {20.5*tp+0.3n-100p/2} 0 {20.5*tp+0.3n+100p/2} {vdd}
-+ {34.5*tp+0.3n-100p/2} {vdd} {34.5*tp+0.3n+100p/2} 0 {35.5*tp+0.3n-100p/2} 0 {35.5*tp+0.3n+100p/2}
-+ {vdd} {36.5*tp+0.3n-100p/2} {vdd} {36.5*tp+0.3n+100p/2} 0 {37.5*tp+0.3n-100p/2} 0
-+ {37.5*tp+0.3n+100p/2} {vdd} {38.5*tp+0.3n-100p/2} {vdd} {38.5*tp+0.3n+100p/2} 0
-+ {39.5*tp+0.3n-100p/2} 0 {39.5*tp+0.3n+100p/2} {vdd} {40.5*tp+0.3n-100p/2} {vdd}
-+ {40.5*tp+0.3n+100p/2} 0 {41.5*tp+0.3n-100p/2} 0 {41.5*tp+0.3n+100p/2} {vdd} {42.5*tp+0.3n-100p/2}
-+ {vdd} {42.5*tp+0.3n+100p/2} 0 {43.5*tp+0.3n-100p/2} 0 {43.5*tp+0.3n+100p/2} {vdd}
-+ {44.5*tp+0.3n-100p/2} {vdd} {44.5*tp+0.3n+100p/2} 0 {45.5*tp+0.3n-100p/2} 0 {45.5*tp+0.3n+100p/2}
-+ {vdd} {46.5*tp+0.3n-100p/2} {vdd} {46.5*tp+0.3n+100p/2} 0 {47.5*tp+0.3n-100p/2} 0
-+ {47.5*tp+0.3n+100p/2} {vdd} {48.5*tp+0.3n-100p/2} {vdd} {48.5*tp+0.3n+100p/2} 0
-+ {49.5*tp+0.3n-100p/2} 0 {49.5*tp+0.3n+100p/2} {vdd})
++ {34.5*tp+0.3n-100p/2} {vdd} {34.5*tp+0.3n+100p/2} 0 {36.5*tp+0.3n-100p/2} 0 {36.5*tp+0.3n+100p/2}
++ {vdd} {37.5*tp+0.3n-100p/2} {vdd} {37.5*tp+0.3n+100p/2} 0 {38.5*tp+0.3n-100p/2} 0
++ {38.5*tp+0.3n+100p/2} {vdd} {39.5*tp+0.3n-100p/2} {vdd} {39.5*tp+0.3n+100p/2} 0
++ {40.5*tp+0.3n-100p/2} 0 {40.5*tp+0.3n+100p/2} {vdd} {41.5*tp+0.3n-100p/2} {vdd}
++ {41.5*tp+0.3n+100p/2} 0 {42.5*tp+0.3n-100p/2} 0 {42.5*tp+0.3n+100p/2} {vdd} {43.5*tp+0.3n-100p/2}
++ {vdd} {43.5*tp+0.3n+100p/2} 0 {44.5*tp+0.3n-100p/2} 0 {44.5*tp+0.3n+100p/2} {vdd}
++ {45.5*tp+0.3n-100p/2} {vdd} {45.5*tp+0.3n+100p/2} 0 {46.5*tp+0.3n-100p/2} 0 {46.5*tp+0.3n+100p/2}
++ {vdd} {47.5*tp+0.3n-100p/2} {vdd} {47.5*tp+0.3n+100p/2} 0 {48.5*tp+0.3n-100p/2} 0
++ {48.5*tp+0.3n+100p/2} {vdd} {49.5*tp+0.3n-100p/2} {vdd} {49.5*tp+0.3n+100p/2} 0
++ {50.5*tp+0.3n-100p/2} 0 {50.5*tp+0.3n+100p/2} {vdd})
 xba0 a0 a0_src vbench 0 sg13g2_buf_4
 va1 a1_src 0 pwl(0 0 {7.5*tp+0.3n-100p/2} 0 {7.5*tp+0.3n+100p/2} {vdd} {9.5*tp+0.3n-100p/2} {vdd}
 + {9.5*tp+0.3n+100p/2} 0 {11.5*tp+0.3n-100p/2} 0 {11.5*tp+0.3n+100p/2} {vdd} {13.5*tp+0.3n-100p/2}
 + {vdd} {13.5*tp+0.3n+100p/2} 0 {15.5*tp+0.3n-100p/2} 0 {15.5*tp+0.3n+100p/2} {vdd}
 + {17.5*tp+0.3n-100p/2} {vdd} {17.5*tp+0.3n+100p/2} 0 {19.5*tp+0.3n-100p/2} 0 {19.5*tp+0.3n+100p/2}
-+ {vdd} {34.5*tp+0.3n-100p/2} {vdd} {34.5*tp+0.3n+100p/2} 0 {36.5*tp+0.3n-100p/2} 0
-+ {36.5*tp+0.3n+100p/2} {vdd} {38.5*tp+0.3n-100p/2} {vdd} {38.5*tp+0.3n+100p/2} 0
-+ {40.5*tp+0.3n-100p/2} 0 {40.5*tp+0.3n+100p/2} {vdd} {42.5*tp+0.3n-100p/2} {vdd}
-+ {42.5*tp+0.3n+100p/2} 0 {44.5*tp+0.3n-100p/2} 0 {44.5*tp+0.3n+100p/2} {vdd} {46.5*tp+0.3n-100p/2}
-+ {vdd} {46.5*tp+0.3n+100p/2} 0 {48.5*tp+0.3n-100p/2} 0 {48.5*tp+0.3n+100p/2} {vdd})
++ {vdd} {34.5*tp+0.3n-100p/2} {vdd} {34.5*tp+0.3n+100p/2} 0 {37.5*tp+0.3n-100p/2} 0
++ {37.5*tp+0.3n+100p/2} {vdd} {39.5*tp+0.3n-100p/2} {vdd} {39.5*tp+0.3n+100p/2} 0
++ {41.5*tp+0.3n-100p/2} 0 {41.5*tp+0.3n+100p/2} {vdd} {43.5*tp+0.3n-100p/2} {vdd}
++ {43.5*tp+0.3n+100p/2} 0 {45.5*tp+0.3n-100p/2} 0 {45.5*tp+0.3n+100p/2} {vdd} {47.5*tp+0.3n-100p/2}
++ {vdd} {47.5*tp+0.3n+100p/2} 0 {49.5*tp+0.3n-100p/2} 0 {49.5*tp+0.3n+100p/2} {vdd})
 xba1 a1 a1_src vbench 0 sg13g2_buf_4
 va2 a2_src 0 pwl(0 0 {9.5*tp+0.3n-100p/2} 0 {9.5*tp+0.3n+100p/2} {vdd} {13.5*tp+0.3n-100p/2} {vdd}
 + {13.5*tp+0.3n+100p/2} 0 {17.5*tp+0.3n-100p/2} 0 {17.5*tp+0.3n+100p/2} {vdd} {21.5*tp+0.3n-100p/2}
-+ {vdd} {21.5*tp+0.3n+100p/2} 0 {38.5*tp+0.3n-100p/2} 0 {38.5*tp+0.3n+100p/2} {vdd}
-+ {42.5*tp+0.3n-100p/2} {vdd} {42.5*tp+0.3n+100p/2} 0 {46.5*tp+0.3n-100p/2} 0 {46.5*tp+0.3n+100p/2}
-+ {vdd})
++ {vdd} {21.5*tp+0.3n+100p/2} 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd}
++ {35.5*tp+0.3n-100p/2} {vdd} {35.5*tp+0.3n+100p/2} 0 {39.5*tp+0.3n-100p/2} 0 {39.5*tp+0.3n+100p/2}
++ {vdd} {43.5*tp+0.3n-100p/2} {vdd} {43.5*tp+0.3n+100p/2} 0 {47.5*tp+0.3n-100p/2} 0
++ {47.5*tp+0.3n+100p/2} {vdd})
 xba2 a2 a2_src vbench 0 sg13g2_buf_4
 va3 a3_src 0 pwl(0 0 {13.5*tp+0.3n-100p/2} 0 {13.5*tp+0.3n+100p/2} {vdd} {21.5*tp+0.3n-100p/2} {vdd}
-+ {21.5*tp+0.3n+100p/2} 0 {42.5*tp+0.3n-100p/2} 0 {42.5*tp+0.3n+100p/2} {vdd} {50.5*tp+0.3n-100p/2}
-+ {vdd} {50.5*tp+0.3n+100p/2} 0)
++ {21.5*tp+0.3n+100p/2} 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd} {35.5*tp+0.3n-100p/2}
++ {vdd} {35.5*tp+0.3n+100p/2} 0 {43.5*tp+0.3n-100p/2} 0 {43.5*tp+0.3n+100p/2} {vdd}
++ {51.5*tp+0.3n-100p/2} {vdd} {51.5*tp+0.3n+100p/2} 0)
 xba3 a3 a3_src vbench 0 sg13g2_buf_4
-vd0 d0_src 0 pwl(0 0)
+vd0 d0_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd0 d0 d0_src vbench 0 sg13g2_buf_4
-vd1 d1_src 0 pwl(0 0)
+vd1 d1_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd1 d1 d1_src vbench 0 sg13g2_buf_4
-vd2 d2_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd2 d2_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2} {vdd}
++ {34.5*tp+0.3n+100p/2} 0)
 xbd2 d2 d2_src vbench 0 sg13g2_buf_4
-vd3 d3_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd3 d3_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2} {vdd}
++ {34.5*tp+0.3n+100p/2} 0)
 xbd3 d3 d3_src vbench 0 sg13g2_buf_4
-vd4 d4_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd4 d4_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2} {vdd}
++ {34.5*tp+0.3n+100p/2} 0)
 xbd4 d4 d4_src vbench 0 sg13g2_buf_4
-vd5 d5_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd5 d5_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2} {vdd}
++ {34.5*tp+0.3n+100p/2} 0)
 xbd5 d5 d5_src vbench 0 sg13g2_buf_4
-vd6 d6_src 0 pwl(0 0)
+vd6 d6_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd6 d6 d6_src vbench 0 sg13g2_buf_4
-vd7 d7_src 0 pwl(0 0)
+vd7 d7_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd7 d7 d7_src vbench 0 sg13g2_buf_4
-vd8 d8_src 0 pwl(0 0)
+vd8 d8_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd8 d8 d8_src vbench 0 sg13g2_buf_4
-vd9 d9_src 0 pwl(0 0)
+vd9 d9_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd9 d9 d9_src vbench 0 sg13g2_buf_4
-vd10 d10_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd10 d10_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2}
++ {vdd} {34.5*tp+0.3n+100p/2} 0)
 xbd10 d10 d10_src vbench 0 sg13g2_buf_4
-vd11 d11_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd11 d11_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2}
++ {vdd} {34.5*tp+0.3n+100p/2} 0)
 xbd11 d11 d11_src vbench 0 sg13g2_buf_4
-vd12 d12_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd12 d12_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2}
++ {vdd} {34.5*tp+0.3n+100p/2} 0)
 xbd12 d12 d12_src vbench 0 sg13g2_buf_4
-vd13 d13_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd})
+vd13 d13_src 0 pwl(0 0 {21.5*tp+0.3n-100p/2} 0 {21.5*tp+0.3n+100p/2} {vdd} {34.5*tp+0.3n-100p/2}
++ {vdd} {34.5*tp+0.3n+100p/2} 0)
 xbd13 d13 d13_src vbench 0 sg13g2_buf_4
-vd14 d14_src 0 pwl(0 0)
+vd14 d14_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd14 d14 d14_src vbench 0 sg13g2_buf_4
-vd15 d15_src 0 pwl(0 0)
+vd15 d15_src 0 pwl(0 0 {34.5*tp+0.3n-100p/2} 0 {34.5*tp+0.3n+100p/2} {vdd})
 xbd15 d15 d15_src vbench 0 sg13g2_buf_4
 
 * each Q drives a standard-cell input and wire
@@ -449,7 +461,7 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 .ic v(xarr.vddc0)={vdd} v(xarr.vddc1)={vdd} v(xarr.vddc2)={vdd} v(xarr.vddc3)={vdd} v(xarr.vddc4)={vdd} v(xarr.vddc5)={vdd} v(xarr.vddc6)={vdd} v(xarr.vddc7)={vdd} v(xarr.vddc8)={vdd} v(xarr.vddc9)={vdd} v(xarr.vddc10)={vdd} v(xarr.vddc11)={vdd} v(xarr.vddc12)={vdd} v(xarr.vddc13)={vdd} v(xarr.vddc14)={vdd} v(xarr.vddc15)={vdd}
 .ic v(xdut.vddp)=0
 
-.csparam tstop = {56.2*tp}
+.csparam tstop = {57.2*tp}
 .csparam supply = {vdd}
 * KLU takes half the time of the default solver here
 .options klu method=trap reltol=1e-4 trtol=14 cshunt=1e-17

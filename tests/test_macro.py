@@ -18,7 +18,7 @@ COMMON = ["bit_errors", "bits_compared", "min_split_mv", "min_overlap_ps", "sae_
           "q_write_changes"]
 NAMES = {
     "checkerboard": COMMON + ["vddc_write_min_v", "vddc_write_max_v"],
-    "access": COMMON + ["t_access_ns"],
+    "access": COMMON + ["t_access_ns", "t_ready_ns", "vddp_edge4_pct"],
     "wake": COMMON + ["t_ready_ns", "vddp_edge4_pct", "q_entry_changes", "q_before_first_read"],
     "active": COMMON + ["i_active_ua", "i_vdd_ua", "i_vddseq_ua"],
     "sleep": ["i_sleep_ua", "i_sleep_seq_ua"],
@@ -665,15 +665,35 @@ def test_vddc_column_missing_fails(environment, fails):
     assert "vddc9" in str(fails("checkerboard"))
 
 
-@pytest.mark.parametrize("bench", ["checkerboard", "access", "active"])
+@pytest.mark.parametrize("bench", ["checkerboard", "active"])
 @pytest.mark.parametrize("node", ["v(ready)", "v(xdut.vddp)"])
 def test_awake_deck_that_starts_asleep_fails(environment, fails, bench, node):
     ideal = IdealMacro(bench)
     waves = ideal.build()
     waves[node] = Wave(0.0)
-    waves[node].edge(2 * NS, VDD)
+    waves[node].edge(15 * NS, VDD)
     ideal.write(environment, waves=waves)
     assert "awake state" in str(fails(bench))
+
+
+# the .ic sets time zero, so only edge 0 is judged
+@pytest.mark.parametrize("node", ["v(ready)", "v(xdut.vddp)"])
+def test_awake_deck_judged_at_edge_0(environment, figures, node):
+    ideal = IdealMacro("checkerboard")
+    waves = ideal.build()
+    waves[node] = Wave(0.0)
+    waves[node].edge(2 * NS, VDD)
+    assert figures(ideal, waves)["bit_errors"] == 0
+
+
+def test_awake_deck_whose_ready_falls_fails(environment, fails):
+    ideal = IdealMacro("checkerboard")
+    waves = ideal.build()
+    waves["v(ready)"] = Wave(VDD)
+    waves["v(ready)"].edge(300 * NS, 0.0)
+    waves["v(ready)"].edge(320 * NS, VDD)
+    ideal.write(environment, waves=waves)
+    assert "READY falls" in str(fails("checkerboard"))
 
 
 @pytest.mark.parametrize("value", ["nan", "1.2x"])
