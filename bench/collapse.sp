@@ -169,6 +169,10 @@ xw15 blweak blbweak wl15 vddcweak vdd 0 arbos_bitcell
 xspa spa xarr.vddc0 vdd 0 partner_inverter
 xspb spb vddcweak vdd 0 partner_inverter shift_n={-shift_pd} shift_p={-shift_pu}
 
+* unloaded switch held in its write state, the level that the hold and nwrite
+* benches judge their cells at
+xswref vddcref vdd 0 vdd 0 arbos_colsw
+
 * initial data
 * every word-0 cell holds 1 and is written to 0, the other rows alternate so
 * that both states load each column; a symmetric cell left to the operating
@@ -223,7 +227,7 @@ xspb spb vddcweak vdd 0 partner_inverter shift_n={-shift_pd} shift_p={-shift_pu}
 .csparam t_edge = {t_edge}
 .csparam t_stop = {t_fall + 4n}
 .control
-save v(wl0) v(wa) v(xarr.vddc0) v(vddcweak) v(xarr.xc0_0.q) v(xarr.xc0_0.qb) v(xw0.q) v(xw0.qb) v(spa) v(spb)
+save v(wl0) v(wa) v(xarr.vddc0) v(vddcweak) v(xarr.xc0_0.q) v(xarr.xc0_0.qb) v(xw0.q) v(xw0.qb) v(spa) v(spb) v(vddcref)
 tran 5p $&t_stop 0 20p
 let half = supply / 2
 let near = 0.95 * supply
@@ -268,6 +272,12 @@ if vecmin(flip_b) lt 0
   meas tran t_cross_b when v(xw0.q)=v(xw0.qb) cross=1 > /dev/null
   let weak_t_flip_ns = (t_cross_b - t_wl_rise) * 1e9
   echo "weak_t_flip_ns = $&weak_t_flip_ns"
+  meas tran v_col_flip_v find v(vddcweak) at=$&t_cross_b > /dev/null
+  meas tran iw_level_v find v(vddcref) at=$&t_cross_b > /dev/null
+  let flip_gap_mv = (v_col_flip_v - iw_level_v) * 1000
+  echo "v_col_flip_v = $&v_col_flip_v"
+  echo "iw_level_v = $&iw_level_v"
+  echo "flip_gap_mv = $&flip_gap_mv"
 else
   echo "weak cell never flips"
 end
