@@ -575,9 +575,10 @@ wrong output, so it printed no figure and its rows
 samples Q 0.8 ns after the edge of the SAE source, and at this crossing the
 amplifier and its output latch take 0.62 ns (read of 1) and 0.77 ns (read
 of 0) from SAE's own half point, to which the SAE buffer's delay adds. A
-copy of the deck with Q read 3 ns after SAE (``signoff sim
-/work/runs/column/diag/diag.toml senseamp_late --corner ss --at vdd=0.95
---at temp=-20 --samples 0``) read correctly, with an offset of 2.1 mV, a
+copy of the deck with Q read 3 ns after SAE, added as bench
+``senseamp_late`` to a configuration outside the project that was not kept
+(``signoff sim CONFIG senseamp_late --corner ss --at vdd=0.95 --at
+temp=-20 --samples 0``), read correctly, with an offset of 2.1 mV, a
 history of -8.8 mV, 0.77 ns from SAE to Q and 28 mV of kickback. The
 amplifier works at this crossing, and the bench's fixed read time is what
 fails. The access bench reads correctly at the same crossing. The senseamp
@@ -728,9 +729,9 @@ run through a configuration outside the project that adds it as bench
      - 871
      - 334
 
-These come from ``signoff sim /work/runs/column/diag/diag.toml access_tight
---out /work/runs/column/diag/out_fs_85 --corner fs --at vdd=0.95 --at
-temp=85`` and the same with ``out_fs_m20`` and ``temp=-20``. The tighter
+These come from ``signoff sim CONFIG access_tight --corner fs --at
+vdd=0.95 --at temp=85`` and the same with ``temp=-20``, where CONFIG is
+that configuration, which was not kept. The tighter
 tolerance moves timing figures a little (see the design notes on the
 whole-macro tolerance), so they show function and margins, not exact
 times.

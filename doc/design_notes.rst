@@ -20,7 +20,7 @@ A probe of 10 cycles at tt with a 10 ps step limit did not finish in
 11 minutes of CPU time, so a 72-cycle checkerboard would have taken hours.
 ngspice limits the internal step to the print step when no step limit is
 given, and the default sparse solver spends most of each iteration in the
-factorisation. The same 10 cycles (``/tmp`` probe decks, tt, one thread)
+factorisation. The same 10 cycles (probe decks outside the project, tt, one thread)
 took 372 s with the default solver and a 100 ps limit, 207 s with KLU, and
 145 s with KLU and a 1 ns limit, of which 20 s is the operating point. The
 whole-macro decks use KLU, a 1 ns step limit where they check function and

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,11 +10,21 @@ TOP = "arbos_seq"
 PORTS = ["CLK", "SLEEP", "RESET_N", "HDR_N0", "HDR_N1", "HDR_N2", "HDR_N3",
          "ISO", "PRE_HOLD", "READY", "VDDSEQ", "VSS"]
 SUPPLIES = {"VDD": "VDDSEQ", "VSS": "VSS"}
-KIT_SPICE = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class MappingError(Exception):
     pass
+
+
+def kit_spice_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MappingError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(root) / KIT_SPICE
+    if not path.is_file():
+        raise MappingError(f"no standard-cell netlist at {path}; check PDK_ROOT")
+    return path
 
 
 def read_kit_ports(path):
@@ -126,14 +137,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("json", type=Path)
     parser.add_argument("output", type=Path)
-    parser.add_argument("--kit-spice", default=KIT_SPICE)
+    parser.add_argument("--kit-spice", type=Path)
     args = parser.parse_args()
 
     design = json.loads(args.json.read_text())
     if TOP not in design.get("modules", {}):
         raise MappingError(f"no module {TOP} in {args.json}")
     module = design["modules"][TOP]
-    kit_ports = read_kit_ports(args.kit_spice)
+    kit_ports = read_kit_ports(args.kit_spice or kit_spice_path())
     lines, counts = instance_lines(module, kit_ports)
 
     text = [f"* {TOP}: written by flow/seq_spice.py from {args.json}",

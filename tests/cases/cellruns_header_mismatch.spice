@@ -1,5 +1,5 @@
 * tt sample 1
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .option seed=1
 .temp 27
 .param vdd=1.2
