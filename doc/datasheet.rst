@@ -390,6 +390,122 @@ tt,ss,ff,sf,fs --at vdd=1.08,1.32 --samples 0`` on commit ce901aa
      - 0.920
      - 0.896
 
+Collapse at the weak cell's flip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The collapse bench also prints VDDC of the weak column at the moment the
+weak cell's nodes cross (``v_col_flip_v``), the level of an unloaded switch
+held in its write state at the same moment (``iw_level_v``) and their
+difference (``flip_gap_mv``). The unloaded level is the one that the nwrite
+bench solves, so at 0.95 V it is the level at which the I_W rows are
+judged. No row judges these figures.
+
+The weak cell flips 0.41 to 0.82 ns after its word line rises at 0.95 V
+(0.20 to 0.28 ns at 1.32 V), while VDDC is still falling. It therefore
+flips with VDDC 115 to 210 mV above the I_W level at 0.95 V. The
+checkerboard's lowest levels above do not show this, because VDDC keeps
+falling after the flip. The gap costs little write current. With the cell
+supply of copies of the nwrite run folders set to the flip level in place
+of the switch's level (outside the project), nominal I_W moves by at most
+0.06 uA at every 0.95 V point below except ff, 85 C, where it falls from
+47.4 to 45.6 uA. At ss, -20 C, the worst corner of ``iw_mean``, it stays at
+23.9 uA. The write itself is judged with the real pulse and switch by
+``weak_cell_write``.
+
+The figures are from ``signoff sim signoff/arbos.toml collapse --corner
+tt,ss,ff,sf,fs --at vdd=0.95`` and ``--at vdd=1.32``, each corner at its
+own temperature, and ``signoff sim signoff/arbos.toml collapse --corner tt
+--at vdd=0.95 --at temp=-20,85``, on commit 629870f. The switches, the
+array and the weak column's other 15 cells are extracted, and the periphery
+is simulated from its schematics. The weak cell is the bench's schematic
+copy of the bitcell with its thresholds shifted. At every point
+``iw_level_v`` equals the nominal ``v_col_v`` of ``signoff sim
+signoff/arbos.toml nwrite --corner tt,ss,ff,sf,fs --at vdd=0.95 --at
+temp=-20,27,85 --samples 0`` (extracted cell and switch) to the printed
+digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
+     - VDD (V)
+     - VDDC at the flip (V)
+     - unloaded switch level (V)
+     - gap (mV)
+   * - tt
+     - 27
+     - 0.95
+     - 0.862
+     - 0.704
+     - 158.1
+   * - tt
+     - -20
+     - 0.95
+     - 0.856
+     - 0.719
+     - 137.5
+   * - tt
+     - 85
+     - 0.95
+     - 0.866
+     - 0.684
+     - 181.9
+   * - ss
+     - -20
+     - 0.95
+     - 0.861
+     - 0.745
+     - 116.1
+   * - ff
+     - 85
+     - 0.95
+     - 0.859
+     - 0.649
+     - 210.4
+   * - sf
+     - -20
+     - 0.95
+     - 0.817
+     - 0.701
+     - 115.2
+   * - fs
+     - 85
+     - 0.95
+     - 0.885
+     - 0.698
+     - 187.4
+   * - tt
+     - 27
+     - 1.32
+     - 1.218
+     - 0.900
+     - 317.5
+   * - ss
+     - -20
+     - 1.32
+     - 1.219
+     - 0.942
+     - 276.5
+   * - ff
+     - 85
+     - 1.32
+     - 1.212
+     - 0.842
+     - 370.0
+   * - sf
+     - -20
+     - 1.32
+     - 1.198
+     - 0.895
+     - 302.5
+   * - fs
+     - 85
+     - 1.32
+     - 1.233
+     - 0.896
+     - 336.2
+
 Bit-fail model
 --------------
 

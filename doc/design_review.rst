@@ -430,7 +430,9 @@ runs on edited copies, and no whole-macro run.
        collapse stays 7 to 26 mV above the level that the hold and N-curve
        benches solve (ff, 1.08 V: 0.733 to 0.738 V against 0.718 V), so
        the hold rows are judged at a slightly deeper collapse than the macro
-       reaches, and I_W at a slightly deeper one than the weak cell sees.
+       reaches. I_W is judged at a much deeper collapse than the weak cell
+       sees when it flips (115 to 210 mV at 0.95 V, datasheet, Collapse at
+       the weak cell's flip).
        The write itself is judged with the real pulse and switch by
        ``weak_cell_write``.
      - checkerboard: ``vddc_write_min_v`` and ``vddc_write_max_v`` at every
