@@ -59,6 +59,17 @@ reset-awake: all
 model-corners: all
 	signoff sim bench/model_corners.toml model_cells -j 4 --out build/model_corners --corner tt,ss,ff,sf,fs --at vdd=0.95 --at temp=-20,85
 
+# the sense amplifier's offset with kit mismatch on one device group at a time, tt, outside CI
+.PHONY: sense-pairs
+sense-pairs: all
+	$(PYTHON) bench/sense_pairs.py build/sense_pairs --samples 40
+
+# nominal offset and history of the sense amplifier at every corner, both temperature ends and
+# three supplies, outside CI
+.PHONY: sense-crossings
+sense-crossings: all
+	signoff sim $(CONFIG) sense_offset -j 3 --samples 0 --out build/sense_crossings --corner tt,ss,ff,sf,fs --at temp=-20,85 --at vdd=0.95,1.08,1.32
+
 # the runs behind the datasheet's plots, outside CI, into build/datasheet, then the plots
 DATASHEET := build/datasheet
 .PHONY: plots

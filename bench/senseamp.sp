@@ -1,4 +1,4 @@
-senseamp: arbos_senseamp on a 16-cell bit-line pair, offset, kickback and SAE to Q delay
+senseamp: arbos_senseamp on a 16-cell bit-line pair, kickback and SAE to Q delay
 .param edge = 50p
 .param cycle = {period_ns * 1n}
 .param t_pre = 0.5n
@@ -127,63 +127,9 @@ set noaskquit
 let half = supply / 2
 set half = "$&half"
 
-* every figure comes from the second of two reads one clock period apart,
-* because the threshold of the amplifier depends on its previous decision;
-* history_mv is positive when the amplifier favours its previous output
-
-* threshold split after a read of 0 and after a read of 1: bisection on y,
-* the word-line level of row 1 (y > 0, split up) or row 0 (y < 0, split down)
-* as a fraction of vdd; Q is read 0.8 ns after SAE
-foreach previous -1 1
-  let level_a = supply * ($previous lt 0)
-  let level_b = supply * ($previous gt 0)
-  alterparam level_a1 = $&level_a
-  alterparam level_b1 = $&level_b
-  set lo = -1
-  set hi = 1
-  set moved_lo = 0
-  set moved_hi = 0
-  repeat 13
-    let y = ($lo + $hi) / 2
-    let level_a = -y * supply * (y lt 0)
-    let level_b = y * supply * (y gt 0)
-    alterparam level_a2 = $&level_a
-    alterparam level_b2 = $&level_b
-    reset
-    save v(bl) v(blb) v(q)
-    tran 50p $&t_stop
-    meas tran split_bl find v(bl) at=$&t_split > /dev/null
-    meas tran split_blb find v(blb) at=$&t_split > /dev/null
-    meas tran q_end find v(q) at=$&t_read > /dev/null
-    let split = split_bl - split_blb
-    if q_end gt $half
-      set hi = "$&y"
-      set split_hi = "$&split"
-      set moved_hi = 1
-    else
-      set lo = "$&y"
-      set split_lo = "$&split"
-      set moved_lo = 1
-    end
-    destroy all
-  end
-  if $moved_lo = 1 and $moved_hi = 1
-    let threshold = ($split_lo + $split_hi) / 2
-    if $previous lt 0
-      set after_zero = "$&threshold"
-    else
-      set after_one = "$&threshold"
-    end
-  else
-    echo "the threshold search after a read of $previous did not bracket the threshold"
-  end
-end
-if $?after_zero and $?after_one
-  let offset_mv = 1000 * ($after_zero + $after_one) / 2
-  let history_mv = 1000 * ($after_zero - $after_one) / 2
-  echo "offset_mv = $&offset_mv"
-  echo "history_mv = $&history_mv"
-end
+* the 100 mV reads are the second of two reads one clock period apart, each
+* after a read of the opposite value, because the amplifier's state depends on
+* its previous decision
 
 * word-line levels for a 100 mV split after a read of the opposite value
 foreach side 1 -1
