@@ -44,7 +44,7 @@ def summary(folder):
     for log in sorted(folder.glob("spec/*/*/run.log")):
         text = log.read_text()
         # a failed measure keeps its old value, so a run with an error gives no figure
-        if re.search(r"aborted|error", text, re.IGNORECASE):
+        if re.search(r"aborted|error|too small", text, re.IGNORECASE):
             continue
         for name, number in re.findall(r"^(\w+_mv) = (\S+)$", text, re.MULTILINE):
             values.setdefault(name, []).append(float(number))

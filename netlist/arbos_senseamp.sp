@@ -6,11 +6,11 @@ xmt tail SAE VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 * small part of the 57 mV offset sigma at tt; the rest comes from the other devices
 xmil xl BL tail VSS sg13_lv_nmos w=1.50u l=0.40u
 xmir xr BLB tail VSS sg13_lv_nmos w=1.50u l=0.40u
-* cross-coupled NMOS: at 0.6 um they gave 31 mV of the 33 mV offset sigma
-* (40 samples, tt), and twice the width brings the whole to 19 mV for 0.06 ns
-* more SAE to Q at ss, -20 C, 0.95 V
-xmnl sl sr xl VSS sg13_lv_nmos w=1.20u l=0.20u
-xmnr sr sl xr VSS sg13_lv_nmos w=1.20u l=0.20u
+* cross-coupled NMOS: at 0.6 um by 0.2 um they gave 31 mV of the 33 mV
+* offset sigma (40 samples, tt); at 1.2 um by 0.2 um the whole was 25.3 mV
+* at tt and 27.3 mV at ff, -20 C (200 samples), over the 25 mV target
+xmnl sl sr xl VSS sg13_lv_nmos w=1.40u l=0.30u
+xmnr sr sl xr VSS sg13_lv_nmos w=1.40u l=0.30u
 * cross-coupled PMOS
 xmpl sl sr VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u
 xmpr sr sl VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u

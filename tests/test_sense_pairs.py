@@ -1,0 +1,44 @@
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("sense_pairs", ROOT / "bench" / "sense_pairs.py")
+sense_pairs = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sense_pairs)
+
+CELL = """* amplifier
+.subckt arbos_senseamp BL BLB SAE ISO Q VDDP VSS
+* input pair
+xmil xl BL tail VSS sg13_lv_nmos w=1.50u l=0.40u
+xmir xr BLB tail VSS sg13_lv_nmos w=1.50u l=0.40u
+xmnl sl sr xl VSS sg13_lv_nmos w=1.20u l=0.20u
+.ends arbos_senseamp
+"""
+
+
+def test_mismatch_only_on_the_group():
+    text = sense_pairs.study_cell(CELL, ["xmil", "xmir"])
+    lines = text.splitlines()
+    assert lines[1].startswith(".subckt arbos_senseamp_study ")
+    assert lines[-1] == ".ends arbos_senseamp_study"
+    assert "mm_ok" not in lines[3] and "mm_ok" not in lines[4]
+    assert lines[5].endswith(" mm_ok=0")
+    assert "mm_ok" not in lines[2]
+
+
+def test_every_group_names_devices_of_the_netlist():
+    names = {line.split()[0] for line in (ROOT / "netlist" / "arbos_senseamp.sp").read_text().splitlines()
+             if line.lower().startswith("x")}
+    grouped = [device for devices in sense_pairs.GROUPS.values() for device in devices]
+    assert sorted(grouped) == sorted(names)
+
+
+def test_summary_leaves_out_a_run_with_an_error(tmp_path):
+    for sample, text in [(1, "offset_mv = 10\nhistory_mv = -5\n"), (2, "offset_mv = 20\nhistory_mv = -7\n"),
+                         (3, "doAnalyses: TRAN:  Timestep too small\noffset_mv = 99\nhistory_mv = 0\n")]:
+        folder = tmp_path / "group" / "spec" / "pair_group" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    lines = sense_pairs.summary(tmp_path / "group")
+    assert lines[0].startswith("group offset_mv: 2 runs, mean 15.00, sigma 7.07")
+    assert lines[1].startswith("group history_mv: 2 runs, mean -6.00")
