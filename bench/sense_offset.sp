@@ -40,8 +40,8 @@ itest3a bl 0 pulse(0 {pull_a3} {3 * cycle + t_wl} {edge} {edge} {t_write})
 itest3b blb 0 pulse(0 {pull_b3} {3 * cycle + t_wl} {edge} {edge} {t_write})
 
 * the 16 extracted cells' bit-line load (11.7 fF from the split of a 4 uA
-* pull, tt); the cells themselves moved the offset by less than 1 mV and cost
-* three times as much
+* pull, tt); the cells themselves moved offset and history by at most
+* 0.23 mV and took three times as long
 cbl bl 0 11.7f
 cblb blb 0 11.7f
 

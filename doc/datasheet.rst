@@ -22,9 +22,9 @@ commit db68620 as well. The tables of timing, currents and sense amplifier
 were not redrawn from the CI run of commit ce901aa, which changed the
 whole-macro decks' integration and start and the cell benches' loads. Its
 figures are in the README's Results table and move these by under 3%,
-except the sense amplifier's offset sigma (56.9 mV, another mismatch
-draw), its kickback (33.7 mV) and SAE to Q (0.673 ns at ss, -20 C,
-0.95 V), and the VDDC restore of the drawn array (0.419 ns at fs). The
+except the VDDC restore of the drawn array (0.419 ns at fs). The sense
+amplifier has changed since, and its figures come from the runs that its
+own section names. The
 model's figures come from the ``model``
 bench at tt (``signoff sim signoff/arbos.toml model --corner tt``, run on
 commit eff4d70) unless they name another run. The plots are drawn by ``doc/plots.py`` from the runs that
@@ -240,6 +240,158 @@ current builds in the window from the word line's rise to SAE.
    * - 1.32 V, 50 MHz
      - 1.22 ns
      - 1.34 ns
+
+Sense amplifier
+---------------
+
+Each column's ``arbos_senseamp`` is a StrongARM latch whose four internal
+nodes (SL, SR and the input pair's drains XL, XR) are reset to VDDP while
+SAE is low, followed by a set-reset output latch that holds Q until the
+next read. Its offset is found on the sense_offset bench
+(``bench/sense_offset.sp``), which holds the amplifier
+with its precharge and write driver on an 11.7 fF bit-line load, where each
+threshold is the split at SAE found by bisection for the second of two
+reads, once after a read of 0 and once after a read of 1. The offset is the
+mean of the two thresholds, and the history is half their difference,
+positive when the amplifier favours its previous output. Kickback and
+SAE to Q come from the senseamp bench on the 16 extracted cells of the
+column and the 30 other cells of their word lines. Every figure below is
+from the schematic amplifier (with the extracted bitcell where a bench
+holds it) on commit 5478e1b, from ``signoff sim`` of the named bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - condition and run
+   * - offset sigma, 200 samples
+     - 21.0 mV (samples' mean -1.1 mV)
+     - tt; row ``sense_offset_sigma``
+   * - offset sigma, 200 samples
+     - 22.9 mV (samples' mean -3.5 mV)
+     - ff, -20 C, 1.32 V; row ``sense_offset_sigma_fast_cold``
+   * - nominal offset plus history, largest
+     - 16.7 mV (-3.5 mV and -13.2 mV)
+     - ff, -20 C, 1.32 V; 30 nominal runs below
+   * - kickback, largest
+     - 37.4 mV
+     - ss and sf, 1.08 V, -20 C; row ``sense_kickback``, every corner
+   * - SAE to Q at a 100 mV split
+     - 0.740 ns
+     - ss, -20 C, 0.95 V; row ``sense_delay_slow_low``
+
+The samples' mean is the nominal offset plus the part of the mismatch that
+does not average out. At ff, -20 C, 1.32 V the mean (-3.5 mV) equals the
+nominal offset (-3.5 mV), and at tt it lies within its standard error
+(1.5 mV for 200 samples at 21.0 mV) of the nominal -0.9 mV. The 20 samples
+of the amplifier without the XL and XR resets had a mean of -33.3 mV
+against +1.0 mV nominal, because the input pair then had almost no
+integration time and the latch's own asymmetry reached the input. That
+systematic part is gone. The rows judge the sigma only, and signoff's mean
+statistic is meant for a figure of 0 or 1, so the mean and sigma above are
+read from the runs' logs with ``python3 bench/sense_pairs.py FOLDER
+--summary``, where each subfolder of FOLDER is one ``signoff sim`` output
+folder.
+
+The nominal offset and history at every process corner, both temperature
+ends and three supplies are below (``make sense-crossings``). Each
+threshold is found to within 1 mV, so an offset printed as 0.0 lies within
+1 mV of zero. The history is negative throughout, so the amplifier
+favours the opposite of its previous output, and its threshold after a
+read of 0 lies 5 to 28 mV (twice the history) below that after a read of 1.
+
+.. list-table:: nominal offset / history (mV), sense_offset bench
+   :header-rows: 1
+
+   * - corner
+     - 0.95 V
+     - 1.08 V
+     - 1.32 V
+   * - tt, -20 C
+     - 0.0 / -7.9
+     - 0.0 / -9.6
+     - -1.8 / -13.2
+   * - tt, 85 C
+     - 0.0 / -6.1
+     - -1.8 / -7.9
+     - -3.5 / -9.7
+   * - ss, -20 C
+     - 0.0 / -6.1
+     - 0.0 / -7.9
+     - -0.9 / -12.3
+   * - ss, 85 C
+     - 0.0 / -6.1
+     - 0.0 / -7.9
+     - -1.8 / -9.7
+   * - ff, -20 C
+     - 0.0 / -7.9
+     - -0.9 / -10.5
+     - -3.5 / -13.2
+   * - ff, 85 C
+     - -1.8 / -6.1
+     - -2.7 / -7.0
+     - -10.5 / -2.6
+   * - sf, -20 C
+     - 0.0 / -7.9
+     - 0.0 / -9.7
+     - -1.8 / -13.2
+   * - sf, 85 C
+     - -0.9 / -5.2
+     - -1.8 / -6.1
+     - -7.0 / -6.1
+   * - fs, -20 C
+     - 0.0 / -7.9
+     - 0.0 / -9.6
+     - -0.9 / -14.1
+   * - fs, 85 C
+     - 0.0 / -6.1
+     - -0.9 / -8.7
+     - -2.7 / -10.5
+
+Split budget
+~~~~~~~~~~~~
+
+The three 400 mV split rows (``bitline_split``, ``access_split_slow`` and
+``access_split_fast_cold``) must cover the largest threshold that a read
+can meet. That budget is the samples' mean offset (absolute), 6 offset
+sigma, the kickback, and the largest nominal offset plus history, each at
+its worst over the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value
+     - from
+   * - samples' mean offset
+     - 3.5 mV
+     - ff, -20 C, 1.32 V, 200 samples
+   * - 6 offset sigma
+     - 137.2 mV
+     - 6 x 22.9 mV, ff, -20 C, 1.32 V, 200 samples
+   * - kickback
+     - 38.9 mV
+     - ss, 1.08 V, -20 C, commit c612a90
+   * - nominal offset plus history
+     - 16.7 mV
+     - ff, -20 C, 1.32 V
+   * - total
+     - 196.3 mV
+     - against 400 mV
+
+The sigma was run at tt and at the crossing with the largest nominal offset
+plus history, and the larger of the two stands for every corner. The
+nominal offset and history were run at all 30 crossings, the kickback at
+the five corners and at -20 C, 0.95 V. The kickback term is the largest
+of any run on commit c612a90 (1.2 um latch NMOS, 34.3 to 38.9 mV, and
+38.1 to 38.6 mV at -20 C, 0.95 V at every corner) and commit 5478e1b
+(33.7 to 37.4 mV, and 36.8 mV at ss, -20 C, 0.95 V). A crossing's
+kickback could exceed it by a few millivolts, which the 203.7 mV left
+under 400 mV covers many times over. The 400 mV rows therefore hold the
+budget at every corner and crossing, and the whole-macro benches' smallest
+split at SAE is 715 mV (checkerboard, sf, 1.08 V, CI run of commit
+ce901aa).
 
 Supply current
 --------------

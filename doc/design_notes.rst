@@ -603,3 +603,135 @@ with READY at the same time within 0.01 ns and 0 errors in 528 bits. The
 checkerboard and wake decks take it. The shunt had run the access bench
 and checkerboard at looser tolerances before (signoff notes) and adds a
 capacitance far below any node's own.
+
+Sense-amplifier offset set by the cross-coupled NMOS
+----------------------------------------------------
+
+With only SL and SR reset, the input pair's drains XL and XR charged
+through the cross-coupled NMOS to about VDDP - Vtn, so the latch's own
+mismatch reached the input nearly undivided: 56.9 mV of offset sigma in 20
+samples at tt, with a samples' mean of -33.3 mV against +1.0 mV for the
+nominal amplifier. Commit c9623ce resets XL and XR with SAE as well. The
+offset was then run with the kit's mismatch on one device group at a time.
+The sg13_lv subcircuits draw their threshold, mobility, width and length
+mismatch only when the instance parameter ``mm_ok`` is 1 (its default), so
+``bench/sense_pairs.py`` (``make sense-pairs``) writes a copy of the
+sense_offset deck whose amplifier is a renamed copy of ``arbos_senseamp``
+with ``mm_ok=0`` on every device outside the group. Devices outside the
+amplifier keep their mismatch, and the group "none" gives their share. Each
+group ran 40 samples at tt (schematic amplifier, 11.7 fF bit-line load).
+The first column is the netlist of commit c9623ce on an earlier version of
+the bench (trapezoidal integration at the default tolerance, nine search
+steps, buffered PRE_N and ISO), the second the netlist and bench of commit
+5478e1b (``python3 bench/sense_pairs.py build/sense_pairs/5478e1b
+--samples 40 input cross_nmos none``).
+
+.. list-table:: offset sigma with mismatch on one group, tt, 40 samples
+   :header-rows: 1
+
+   * - group
+     - devices
+     - c9623ce (mV)
+     - 5478e1b (mV)
+   * - input pair
+     - xmil, xmir
+     - 8.5
+     - 9.0
+   * - cross-coupled NMOS
+     - xmnl, xmnr
+     - 31.4
+     - 18.1
+   * - cross-coupled PMOS
+     - xmpl, xmpr
+     - 2.4
+     - not run
+   * - resets of SL, SR, XL and XR
+     - xmcl, xmcr, xmxl, xmxr
+     - 2.3
+     - not run
+   * - output latch, set and clear
+     - xmsq, xmsb, xmkqn, xmkqp, xmkbn, xmkbp, xmclr
+     - 2.3 (39 runs)
+     - not run
+   * - tail
+     - xmt
+     - 0.2
+     - not run
+   * - outside the amplifier
+     - none
+     - 0.2
+     - 0.4
+
+The groups add in quadrature to 32.8 mV, and the cross-coupled NMOS
+(0.6 um by 0.2 um) set it. With the second column's input pair and latch
+NMOS and the first column's other groups they add to 20.6 mV, against
+21.0 mV in the 200 samples of the row at tt. Sizes were tried on the whole amplifier with 40
+samples each at tt on the earlier bench versions. Latch NMOS of 1.2 um by
+0.2 um gave 18.8 mV, 1.2 um by 0.4 um 17.7 mV, 1.2 um by 0.3 um 16.9 mV
+and 1.6 um by 0.2 um 17.7 mV. An input pair of 3.0 um by 0.2 um alone gave
+25.2 mV, and together with the 1.2 um NMOS 16.5 mV, but it would add gate
+to drain capacitance and so kickback, which is already near its row (next
+note). Commit c612a90 took 1.2 um by 0.2 um, and 200 samples then gave
+25.3 mV at tt and 27.3 mV at ff, -20 C, 1.32 V, over the 25 mV target,
+so commit 5478e1b makes them 1.4 um by 0.3 um. The 200-sample rows now
+give 21.0 mV at tt and 22.9 mV at ff, -20 C, 1.32 V (Sense amplifier in
+the datasheet). SAE to Q at a 100 mV split at ss, -20 C, 0.95 V went from
+0.672 ns (c9623ce) to 0.731 ns (c612a90) and 0.740 ns (5478e1b). The
+samples' mean no longer departs from the nominal offset by more than its
+standard error.
+
+Kickback near its row after the XL and XR resets
+------------------------------------------------
+
+With XL and XR at VDDP when SAE rises, the input pair's drains swing by
+nearly the whole supply during the decision, and their gate-drain
+capacitance couples the difference onto the bit lines. On commit 5478e1b
+the senseamp bench prints a kickback of 37.4 mV at ss and at sf, 36.1 mV at
+tt, 34.7 mV at ff and 33.7 mV at fs (nominal), against 33.7 mV at most
+before the XL and XR resets and the 40 mV row. At ss, -20 C, 0.95 V the
+bench gave 38.3 mV with the 0.6 um by 0.2 um latch NMOS, 38.3 mV at
+1.2 um by 0.2 um and 36.8 mV at 1.4 um by 0.3 um. No size was changed for
+kickback alone, and the split budget counts the largest figure of any run.
+
+Offset bench too slow for 200 samples
+-------------------------------------
+
+The senseamp bench found the offset by two bisections of 13 transients each
+on the 16 extracted cells of the column and the 30 other cells of their
+word lines, about 3.8 CPU-minutes a sample. The offset now has its own
+bench, ``bench/sense_offset.sp``. Ideal current sources take the place of
+the accessed cell, because the word line is off before SAE and only the
+split matters, and the 16 cells' bit-line load is a capacitor of 11.7 fF,
+from the split that a 4 uA pull builds on the extracted cells at tt. The
+amplifier keeps its precharge, write driver, SAE buffer and the other
+columns' SAE load. One transient of four cycles (a read of 0, a test read,
+a read of 1, a test read) makes one step of both threshold searches, and
+seven steps on plus or minus 3 uA (about 125 mV) give each threshold to
+within 1 mV. With the 16 extracted cells in place of the capacitor
+(a copy of the deck, nominal, commit 5478e1b) the offset and history moved
+by 0.02 and 0.03 mV at tt and by 0.04 and 0.23 mV at ff, -20 C, 1.32 V,
+while the run took 13.9 s against 4.5 s, so the bench keeps the
+capacitor.
+
+The first version used trapezoidal integration at the default tolerance.
+A test read close to the threshold leaves the latch metastable, and 3 runs
+in 40 stopped with 'timestep too small' at the PRE_N buffer while one
+resolved, and at ``reltol=1e-4`` 1 run in 40 still did. Against a run at
+``reltol=1e-5`` with a 20 ps step limit, looser settings moved a sample's
+offset by up to 5 mV, while gear integration at ``reltol=1e-4`` stayed
+within 0.4 mV (39.85 against 39.48 mV, and 29.22 against 29.26 mV). The
+bench uses gear at ``reltol=1e-4`` with the node shunt, and its PRE_N, ISO
+and write-driver inputs are ideal sources, which cut the devices from 49 to
+36. On commit 5478e1b the 200 samples at tt took 760 s of ngspice time
+and those at ff, -20 C, 1.32 V 753 s, 3.8 s a sample with ngspice's
+start-up, or 25.2 CPU-minutes for both rows (``/usr/bin/time`` gave 748 s
+of user time for the second ``signoff sim``, one run at a time on a machine
+shared with other runs). A nominal run at each of the 30 crossings took
+3.3 s.
+
+Without the offset search the senseamp bench still took 219 s a run at ss,
+-20 C, 0.95 V. Its two reads at a 100 mV split ran with a 2 ps step limit
+over the whole 23 ns. A 10 ps limit halves the run to 104 s, and moved SAE
+to Q by under 0.1% and kickback by 0.18 to 0.48 mV, always down (ss at
+-20 C, 0.95 V and 1.08 V, and ff), so the bench now takes it. The kickback
+figures above are from the 2 ps setting.

@@ -1,23 +1,24 @@
 * arbos_senseamp: StrongARM sense amplifier and output latch of one column
 .subckt arbos_senseamp BL BLB SAE ISO Q VDDP VSS
-* tail: a 100 mV split reaches Q 0.67 ns after SAE at ss, -20 C, 0.95 V, inside 1 ns
+* tail: a 100 mV split reaches Q 0.74 ns after SAE at ss, -20 C, 0.95 V, inside 1 ns
 xmt tail SAE VSS VSS sg13_lv_nmos w=1.00u l=0.13u
-* input pair: 0.6 um2 each, 7 mV of threshold sigma across the pair, which is a
-* small part of the 57 mV offset sigma at tt; the rest comes from the other devices
+* input pair: 0.6 um2 each, 8.5 mV of offset sigma with mismatch on the pair alone
+* (40 samples, tt); a wider pair would add to the 37 mV kickback at ss
 xmil xl BL tail VSS sg13_lv_nmos w=1.50u l=0.40u
 xmir xr BLB tail VSS sg13_lv_nmos w=1.50u l=0.40u
-* cross-coupled NMOS: at 0.6 um by 0.2 um they gave 31 mV of the 33 mV
-* offset sigma (40 samples, tt); at 1.2 um by 0.2 um the whole was 25.3 mV
-* at tt and 27.3 mV at ff, -20 C (200 samples), over the 25 mV target
+* cross-coupled NMOS: at 0.6 um by 0.2 um they gave 31 mV of the 33 mV offset
+* sigma (40 samples, tt), and at 1.2 um by 0.2 um the whole was 27.3 mV at ff,
+* -20 C; at this size it is 21.0 mV at tt and 22.9 mV there (200 samples)
 xmnl sl sr xl VSS sg13_lv_nmos w=1.40u l=0.30u
 xmnr sr sl xr VSS sg13_lv_nmos w=1.40u l=0.30u
-* cross-coupled PMOS
+* cross-coupled PMOS: 2.4 mV of offset sigma with mismatch on the pair alone
 xmpl sl sr VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u
 xmpr sr sl VDDP VDDP sg13_lv_pmos w=0.40u l=0.20u
 * output precharge: minimum, restores the outputs within the low phase
 xmcl sl SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 xmcr sr SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
-* input-pair drains precharged too, so the pair integrates from VDDP after SAE
+* input-pair drains precharged too, so the pair integrates from VDDP after SAE;
+* minimum, as the four resets give 2.3 mV of offset sigma (40 samples, tt)
 xmxl xl SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 xmxr xr SAE VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u
 
