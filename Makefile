@@ -93,6 +93,7 @@ test: all
 	cat signoff/pending
 	signoff run signoff/arbos_array.toml
 	signoff run $(CONFIG)
+	$(PYTHON) bench/sense_pairs.py --samples-of build/signoff/arbos/spec/sense_offset
 	$(PYTHON) bench/cost.py build/signoff/arbos
 
 clean:

@@ -58,6 +58,27 @@ def summary(folder):
     return lines
 
 
+def sample_means(folder):
+    """Mean and sigma of offset_mv for each corner of the sample runs in a bench folder."""
+    corners = {}
+    for log in sorted(folder.glob("*_sample_*/run.log")):
+        corner = log.parent.name.rsplit("_sample_", 1)[0]
+        found = re.findall(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{log}: {len(found)} offset_mv lines, expected one")
+        corners.setdefault(corner, []).append(float(found[0]))
+    if not corners:
+        raise ValueError(f"{folder}: no sample runs")
+    lines = []
+    for corner, numbers in corners.items():
+        count = len(numbers)
+        mean = sum(numbers) / count
+        sigma = (sum((number - mean) ** 2 for number in numbers) / (count - 1)) ** 0.5 if count > 1 else 0.0
+        lines.append(f"sense_offset {corner}: {count} samples, offset mean {mean:.2f} mV, sigma {sigma:.2f} mV, "
+                     f"least {min(numbers):.2f}, greatest {max(numbers):.2f}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path)
@@ -65,8 +86,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", default="3")
     parser.add_argument("--summary", action="store_true", help="only summarise the runs already in FOLDER/*")
+    parser.add_argument("--samples-of", action="store_true",
+                        help="print the offset's mean and sigma for each corner of the sample runs in FOLDER")
     parser.add_argument("groups", nargs="*", default=list(GROUPS))
     args = parser.parse_intermixed_args()
+
+    if args.samples_of:
+        print("\n".join(sample_means(args.folder)))
+        return 0
 
     if args.summary:
         for run in sorted(path for path in args.folder.iterdir() if (path / "spec").is_dir()):
