@@ -54,6 +54,15 @@ reset-awake: all
 	$(PYTHON) bench/gen_macro.py build/reset reset_awake
 	signoff sim bench/reset.toml reset_awake --corner tt --out build/reset/run
 
+# the long checkerboard at ss and sf, outside CI, with the integration settings tried on it:
+# LONG is long_checkerboard (the CI settings), long_checkerboard_shunt or long_checkerboard_gear
+LONG ?= long_checkerboard
+.PHONY: long-checkerboard
+long-checkerboard: all
+	$(PYTHON) bench/gen_macro.py build/long long_checkerboard long_checkerboard:shunt long_checkerboard:gear \
+	  checkerboard:shunt checkerboard:tight
+	signoff sim bench/long.toml $(LONG) -j 2 --corner ss,sf --out build/long/$(LONG)
+
 # the model's cell margins at every corner at 0.95 V and both temperature ends, outside CI
 .PHONY: model-corners
 model-corners: all

@@ -18,10 +18,11 @@ TITLES = {
     "sleep": "sleep current with the pattern stored and the clock stopped",
     "sleep_high": "sleep current with every input pin held high and the clock stopped high",
     "reset_awake": "RESET_N pulsed while awake, during a write and during a read",
+    "long_checkerboard": "checkerboard and inverse twice, the second pass in falling address order",
 }
 
 # benches whose post script reads the access waveforms
-ACCESS_BENCHES = ("checkerboard", "access", "wake", "active", "reset_awake")
+ACCESS_BENCHES = ("checkerboard", "access", "wake", "active", "reset_awake", "long_checkerboard")
 RESET_WIDTH = "4n"
 
 # inputs cross half supply exactly one stated hold time after the clock does
@@ -60,6 +61,14 @@ SETTINGS = {
     "sleep": ("gear", LOOSE, "200p"),
     "sleep_high": ("gear", LOOSE, "200p"),
     "reset_awake": ("trap", "reltol=1e-4 trtol=14", "200p"),
+    "long_checkerboard": ("trap", FUNCTIONAL, "1n"),
+}
+
+# other settings for a deck typed out outside CI, as NAME:VARIANT
+VARIANTS = {
+    "shunt": ("trap", "reltol=1e-4 trtol=14 cshunt=1e-16", "1n"),
+    "gear": ("gear", FUNCTIONAL, "1n"),
+    "tight": ("trap", "reltol=1e-5 trtol=14 cshunt=1e-17", "1n"),
 }
 
 # pins whose current the sleep_high bench measures through its sense sources
@@ -206,7 +215,7 @@ def reset_source(seq):
     return ["* reset asserted while awake", wrap(f"vrst reset_src 0 pwl({' '.join(points)})")]
 
 
-def deck(name):
+def deck(name, variant=None):
     seq = sequence(name)
     cycles = seq.cycles
 
@@ -298,7 +307,7 @@ def deck(name):
     saved += ["i(vdd)", "i(vseq)"]
     saved += [f"v(xarr.xc{r}_{c}.q)" for r, c in PRESET_CHECK]
 
-    method, tolerance, step = SETTINGS[name]
+    method, tolerance, step = VARIANTS[variant] if variant else SETTINGS[name]
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [
         f".csparam tstop = {stop}",
@@ -325,7 +334,9 @@ def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).parent
     folder.mkdir(parents=True, exist_ok=True)
     for name in argv[2:] or SEQUENCES:
-        (folder / f"{name}.sp").write_text(deck(name))
+        name, _, variant = name.partition(":")
+        stem = f"{name}_{variant}" if variant else name
+        (folder / f"{stem}.sp").write_text(deck(name, variant or None))
 
 
 if __name__ == "__main__":

@@ -345,7 +345,7 @@ def main(argv):
     run = Run(bench)
     figures = {}
 
-    if bench in ("checkerboard", "access", "wake", "active"):
+    if bench in ("checkerboard", "access", "wake", "active", "long_checkerboard"):
         figures["bit_errors"], figures["bits_compared"] = run.bit_errors()
         figures["min_split_mv"] = run.min_split_mv()
         figures["min_overlap_ps"] = run.min_overlap_ps()

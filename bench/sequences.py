@@ -210,8 +210,27 @@ def reset_awake():
     return seq
 
 
+def long_checkerboard():
+    # outside CI: twice the checkerboard, the second pass in falling address order with
+    # each word read back on the edge after its write
+    seq = Sequence("long_checkerboard")
+    seq.cells = [address_word(15 - a) for a in range(WORDS)]
+    seq.awake = True
+    for inverse in (False, True):
+        for address in range(WORDS):
+            seq.write(address, checkerboard_word(address, inverse))
+        for address in range(WORDS):
+            seq.read(address, checkerboard_word(address, inverse))
+    for inverse in (False, True):
+        for address in reversed(range(WORDS)):
+            seq.write(address, checkerboard_word(address, inverse))
+            seq.read(address, checkerboard_word(address, inverse))
+    seq.idle(1)
+    return seq
+
+
 # run outside CI, typed out on request
-EXTRA = {"reset_awake": reset_awake}
+EXTRA = {"reset_awake": reset_awake, "long_checkerboard": long_checkerboard}
 
 
 def sequence(name):
