@@ -60,7 +60,7 @@ LONG ?= long_checkerboard
 .PHONY: long-checkerboard
 long-checkerboard: all
 	$(PYTHON) bench/gen_macro.py build/long long_checkerboard long_checkerboard:shunt long_checkerboard:gear \
-	  checkerboard:shunt checkerboard:tight
+	  checkerboard:shunt checkerboard:gear checkerboard:tight
 	signoff sim bench/long.toml $(LONG) -j 2 --corner ss,sf --out build/long/$(LONG)
 
 # the model's cell margins at every corner at 0.95 V and both temperature ends, outside CI

@@ -67,7 +67,7 @@ SETTINGS = {
 # other settings for a deck typed out outside CI, as NAME:VARIANT
 VARIANTS = {
     "shunt": ("trap", "reltol=1e-4 trtol=14 cshunt=1e-16", "1n"),
-    "gear": ("gear", FUNCTIONAL, "1n"),
+    "gear": ("gear", "reltol=1e-4 trtol=14 cshunt=1e-17", "1n"),
     "tight": ("trap", "reltol=1e-5 trtol=14 cshunt=1e-17", "1n"),
 }
 

@@ -603,3 +603,27 @@ with READY at the same time within 0.01 ns and 0 errors in 528 bits. The
 checkerboard and wake decks take it. The shunt had run the access bench
 and checkerboard at looser tolerances before (signoff notes) and adds a
 capacitance far below any node's own.
+
+Larger node shunt stops the long checkerboard at ss
+---------------------------------------------------
+
+A held-out sequence of 160 accesses had stopped at ss, 1.08 V, -20 C with
+the checkerboard's settings (trapezoidal, ``reltol=1e-4 trtol=14
+cshunt=1e-17``, 1 ns) at 2.361 us, and had run with ``cshunt=1e-16``. On the
+sense amplifier of commit c9623ce, the project's own ``long_checkerboard``
+(128 accesses) behaved the other way round at ss. The CI setting ran it to
+its end with 0 errors in 1,024 bits. ``cshunt=1e-16`` stopped with
+'timestep too small' at 412.4 ns, 1.9 ns after edge 20 (a read of word 4
+that flips every Q bit), with 1,313 Newton iterations on the last time
+point. In the saved waveforms SAE had just reached VDDP, one bit line of
+each column was below 10 mV, and no Q had moved by 1 mV: the stop falls where
+the sense amplifiers' output latches regenerate, as in the earlier stops at
+looser tolerances. The node named is again the reset buffer's first
+internal node, which stays at 0 V because its input is a constant supply,
+so it does not point at the cause.
+
+Where a trapezoidal run stops therefore depends on the step history, and
+moving the shunt only moves the stop. Up to the stop, the larger shunt
+also lengthened the WL to precharge gap from 213.7 to 234.6 ps (+10%) and
+the split from 850.6 to 872.4 mV, far more than any tolerance change
+measured before. It was not taken.

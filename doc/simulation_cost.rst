@@ -24,7 +24,7 @@ Settings
    * - checkerboard
      - awake
      - trap, ``reltol=1e-4 trtol=14``
-     - none
+     - ``cshunt=1e-17`` (0.01 fF on every node)
      - 1 ns
    * - access
      - awake
@@ -34,12 +34,12 @@ Settings
    * - active
      - awake
      - trap, ``reltol=3e-4``
-     - ``cshunt=1e-17`` (0.01 fF on every node)
+     - ``cshunt=1e-17``
      - 1 ns
    * - wake
      - asleep, VDDP discharged
      - trap, ``reltol=1e-4 trtol=14``
-     - none
+     - ``cshunt=1e-17``
      - 200 ps
    * - sleep, sleep_high
      - asleep, VDDP discharged
@@ -236,6 +236,81 @@ checkerboard and the wake bench at ss, 1.08 V, and ran every other corner
 (``signoff run signoff/arbos.toml`` on a clone of commit a46d04f); with the
 shunt both ran at ss (design notes, "Trapezoidal integration stops at ss,
 1.08 V"). The access bench needs no shunt at its 100 ps limit.
+
+Long sequence at ss and sf
+--------------------------
+
+``long_checkerboard`` (outside CI, ``make long-checkerboard``) runs twice
+the checkerboard's accesses on the awake start: the checkerboard and its
+inverse written and read back in rising address order, as in CI, and then
+both again in falling address order with each word read back on the edge
+after its write, which flips every cell on every write. That is 128
+accesses and one idle cycle (2.58 us at 50 MHz). Its figures are the
+checkerboard's, and it saves no VDDC. ``bench/long.toml`` holds it with each
+setting below, and the CI checkerboard deck with the same settings
+(``checkerboard_shunt``, ``checkerboard_gear``, ``checkerboard_tight``).
+
+The runs below were made on the extracted array with the circuit of commit
+c9623ce (decks of commit 7dd4723), at 1.08 V, -20 C, 50 MHz, one thread
+each with six to fourteen simulations sharing the eight cores
+(``signoff sim bench/long.toml BENCH --corner C --out FOLDER``). Iterations
+and points are ngspice's own counts from ``rusage all``. Split is the
+smallest bit-line split at SAE, gap the smallest WL to precharge gap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - setting
+     - end and figures
+     - iterations
+     - accepted, rejected points
+   * - long_checkerboard, ss
+     - trap, ``reltol=1e-4 trtol=14 cshunt=1e-17``, 1 ns (CI)
+     - ran to its end: 0 errors in 1,024 bits, split 833.2 mV, gap
+       212.7 ps
+     - 115,554
+     - 20,607, 6,407
+   * - the same
+     - trap, ``cshunt=1e-16``, otherwise as CI
+     - stopped at 412.4 ns: 0 errors in 64 bits, split 872.4 mV, gap
+       234.6 ps up to the stop (850.6 mV and 213.7 ps at the CI setting
+       over the same 21 cycles)
+     - 42,272
+     - 3,513, 1,173
+
+Integration bias on the WL to precharge gap
+-------------------------------------------
+
+Trapezoidal integration gave a WL to precharge gap 2 to 8% shorter than
+gear at every point compared above. To tell which is nearer, the CI
+checkerboard deck was run beside the same deck at ``reltol=1e-5`` with all
+else unchanged (``checkerboard_tight`` in ``bench/long.toml``), at tt,
+1.2 V, 27 C, 50 MHz, on the extracted array (decks of commit 7dd4723, one
+thread each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - figures
+     - iterations
+     - accepted, rejected points
+   * - trap, ``reltol=1e-4 trtol=14 cshunt=1e-17``, 1 ns (CI)
+     - 0 errors in 512 bits, split 964.3 mV, gap 183.8 ps
+     - 57,917
+     - 10,481, 3,239
+   * - trap, ``reltol=1e-5 trtol=14 cshunt=1e-17``, 1 ns
+     - 0 errors in 512 bits, split 959.8 mV, gap 186.2 ps
+     - 121,093
+     - 23,310, 9,000
+
+At the CI tolerance the gap reads 2.4 ps (1.3%) short of the tighter run
+and the split 4.4 mV (0.5%) high. The bias is therefore under 2% at this
+corner, against 84 ps of margin over the 100 ps row. The 2 to 8% found
+against gear on earlier circuits is larger than this, so part of it is
+gear's own, although no gear run was made at this corner on this circuit.
+The tighter run costs 2.1 times the iterations.
 
 Tolerance against a tighter run
 -------------------------------

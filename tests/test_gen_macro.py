@@ -95,3 +95,38 @@ def test_every_deck_saves_the_checked_cells():
         deck = gen.deck(name)
         for row, column in gen.PRESET_CHECK:
             assert f"v(xarr.xc{row}_{column}.q)" in deck.split("wrdata")[1]
+
+
+# long checkerboard and trial settings, outside CI
+
+def test_long_checkerboard_is_twice_the_checkerboard_in_both_orders():
+    from sequences import sequence
+    short, long = sequence("checkerboard"), sequence("long_checkerboard")
+    accesses = [c for c in long.cycles if c.en]
+    assert len(accesses) == 2 * sum(c.en for c in short.cycles)
+    writes = [c.address for c in accesses if c.we]
+    assert writes[:16] == list(range(16))
+    assert writes[-16:] == list(range(15, -1, -1))
+
+
+def test_long_checkerboard_flips_every_cell_on_each_write_pass():
+    from sequences import sequence
+    stored = list(sequence("long_checkerboard").cells)
+    for cycle in sequence("long_checkerboard").cycles:
+        if cycle.en and cycle.we:
+            assert cycle.data != stored[cycle.address]
+            stored[cycle.address] = cycle.data
+
+
+def test_variant_changes_only_the_options_line():
+    ci, shunt = gen.deck("checkerboard"), gen.deck("checkerboard", "shunt")
+    changed = [(a, b) for a, b in zip(ci.splitlines(), shunt.splitlines()) if a != b]
+    assert len(changed) == 1
+    assert changed[0][1].startswith(".options klu method=trap") and "cshunt=1e-16" in changed[0][1]
+
+
+def test_variant_deck_is_written_under_its_own_name(tmp_path):
+    gen.main(["gen_macro.py", str(tmp_path), "long_checkerboard:gear"])
+    written = (tmp_path / "long_checkerboard_gear.sp").read_text()
+    assert "method=gear" in written
+    assert written.startswith("long_checkerboard: ")

@@ -751,3 +751,12 @@ def test_reset_awake_counts_each_phase(environment, figures):
     assert result["reset_in_read_other_errors"] == 2
     assert result["reset_in_write_word5_state"] == 1
     assert result["reset_in_read_word5_state"] == 0
+
+
+# long checkerboard, outside CI
+
+def test_long_checkerboard_clean(environment, figures):
+    result = figures(IdealMacro("long_checkerboard"))
+    assert set(result) == set(COMMON)
+    assert result["bit_errors"] == 0
+    assert result["bits_compared"] == 64 * BITS
