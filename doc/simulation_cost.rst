@@ -278,6 +278,26 @@ smallest bit-line split at SAE, gap the smallest WL to precharge gap.
        over the same 21 cycles)
      - 42,272
      - 3,513, 1,173
+   * - checkerboard, ss (the CI deck)
+     - trap, CI setting
+     - 0 errors in 512 bits, split 845.1 mV, gap 212.7 ps, the same as the
+       first 65 cycles of the long run
+     - 58,153
+     - 10,362, 3,181
+
+The CI setting ran the long sequence to its end at ss, where a held-out
+sequence of 160 accesses had stopped on the amplifier before commit
+c9623ce, and the ten times larger shunt stopped it after 21 cycles, so
+the size of the shunt does not decide whether a trapezoidal run stops
+(design notes, "Larger node shunt stops the long checkerboard at ss").
+The larger shunt also moved the gap by 10% where it ran, and was not
+taken. Gear with the CI shunt and step (``long_checkerboard_gear``, and
+``checkerboard_gear`` for the CI deck) has no finished run on this circuit
+yet, so its cost against the trapezoidal setting is the 39% of the
+earlier comparison above. The long sequence was not run at sf on this
+circuit: the run with the larger shunt there was ended unfinished to free
+its core, and the CI setting was not run there. The CI decks keep their
+setting.
 
 Integration bias on the WL to precharge gap
 -------------------------------------------
