@@ -278,6 +278,12 @@ smallest bit-line split at SAE, gap the smallest WL to precharge gap.
        over the same 21 cycles)
      - 42,272
      - 3,513, 1,173
+   * - the same
+     - gear, otherwise as CI
+     - ran to its end: 0 errors in 1,024 bits, split 842.6 mV, gap
+       228.7 ps (842.6 mV and 229.7 ps over the first 65 cycles)
+     - 160,459
+     - 28,923, 10,624
    * - checkerboard, ss (the CI deck)
      - trap, CI setting
      - 0 errors in 512 bits, split 845.1 mV, gap 212.7 ps, the same as the
@@ -291,10 +297,10 @@ c9623ce, and the ten times larger shunt stopped it after 21 cycles, so
 the size of the shunt does not decide whether a trapezoidal run stops
 (design notes, "Larger node shunt stops the long checkerboard at ss").
 The larger shunt also moved the gap by 10% where it ran, and was not
-taken. Gear with the CI shunt and step (``long_checkerboard_gear``, and
-``checkerboard_gear`` for the CI deck) has no finished run on this circuit
-yet, so its cost against the trapezoidal setting is the 39% of the
-earlier comparison above. The long sequence was not run at sf on this
+taken. Gear with the CI shunt and step also ran it at ss, for 39% more
+iterations than the CI setting, with a gap 16 ps (7.5%) longer. The run of
+the CI checkerboard deck under gear (``checkerboard_gear``) is not finished
+on this circuit. The long sequence was not run at sf on this
 circuit: the run with the larger shunt there was ended unfinished to free
 its core, and the CI setting was not run there. The CI decks keep their
 setting.
