@@ -626,4 +626,7 @@ Where a trapezoidal run stops therefore depends on the step history, and
 moving the shunt only moves the stop. Up to the stop, the larger shunt
 also lengthened the WL to precharge gap from 213.7 to 234.6 ps (+10%) and
 the split from 850.6 to 872.4 mV, far more than any tolerance change
-measured before. It was not taken.
+measured before. It was not taken, and the CI decks keep their setting.
+Gear with the CI shunt and step ran the same sequence to its end at ss
+with 0 errors in 1,024 bits, for 39% more iterations (Simulation cost,
+"Long sequence at ss and sf").
