@@ -290,6 +290,16 @@ smallest bit-line split at SAE, gap the smallest WL to precharge gap.
        first 65 cycles of the long run
      - 58,153
      - 10,362, 3,181
+   * - the same
+     - gear, otherwise as CI
+     - 0 errors in 512 bits, split 842.6 mV, gap 229.7 ps
+     - 80,468
+     - 14,521, 5,268
+   * - checkerboard, sf (the CI deck)
+     - gear, otherwise as CI
+     - 0 errors in 512 bits, split 758.4 mV, gap 206.9 ps
+     - 81,506
+     - 14,555, 5,620
 
 The CI setting ran the long sequence to its end at ss, where a held-out
 sequence of 160 accesses had stopped on the amplifier before commit
@@ -298,9 +308,9 @@ the size of the shunt does not decide whether a trapezoidal run stops
 (design notes, "Larger node shunt stops the long checkerboard at ss").
 The larger shunt also moved the gap by 10% where it ran, and was not
 taken. Gear with the CI shunt and step also ran it at ss, for 39% more
-iterations than the CI setting, with a gap 16 ps (7.5%) longer. The run of
-the CI checkerboard deck under gear (``checkerboard_gear``) is not finished
-on this circuit. The long sequence was not run at sf on this
+iterations than the CI setting, with a gap 16 ps (7.5%) longer. On the CI
+checkerboard deck (``checkerboard_gear``) gear costs 38% more iterations at
+ss, and moves the gap by +17 ps and the split by -2.5 mV. The long sequence was not run at sf on this
 circuit: the run with the larger shunt there was ended unfinished to free
 its core, and the CI setting was not run there. The CI decks keep their
 setting.
