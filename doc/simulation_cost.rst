@@ -27,7 +27,7 @@ Settings
      - ``cshunt=1e-17`` (0.01 fF on every node)
      - 1 ns
    * - access
-     - awake
+     - asleep, VDDP discharged
      - trap, ``reltol=1e-4``
      - none
      - 100 ps
@@ -52,10 +52,16 @@ sequencer's flops in the run state, the input flops holding the pins'
 levels, EN's flop at 0 and every sense amplifier's output latch cleared,
 all set with ``.ic`` (the sequencer's flops through their slave latch nodes,
 read from its synthesised netlist). Its accesses start at edge 0. The post
-script fails a run that does not start with READY high and VDDP at VDD. The
-wake bench judges the wake-up at every corner, and the 200 ps step limit
-that the VDDP ramp needs (design notes, "Step limit: timestep too small
-during wake-up at sf") stays on that bench alone.
+script fails an awake run whose READY or VDDP is low at edge 0, because the
+``.ic`` alone sets time zero, and one in which READY falls. The wake bench
+judges the wake-up at every corner at the corner's own temperature, and
+the access bench wakes the macro at ss at both temperature ends and at ff,
+-20 C (the weakest header and the largest in-rush) before its reads, for
+about 5,400 more Newton iterations a run than the awake start (19,948
+against 14,518 at ss, -20 C). The access bench's 100 ps step limit carries
+its wake-up without the node shunt. The 200 ps step limit that the VDDP
+ramp needs (design notes, "Step limit: timestep too small during wake-up
+at sf") stays on the wake bench.
 
 Every deck uses KLU, which takes half the time of the default solver here,
 and starts every cell from ``.ic`` values. The design notes record why the
@@ -550,7 +556,7 @@ Model bench
 The ``model`` bench runs at tt in CI. Its cell runs hold 49 to 73 shifted
 copies of the cell and switch in each deck and take about 10 s a supply,
 its read-path runs (two decks at five supplies) about 185 s, and its own
-read of the extracted macro, the awake access sequence, runs as a second
+read of the extracted macro, the access sequence with its wake-up, runs as a second
 ngspice process beside them. The project row ``model_read_fail`` reads the
 ``model_margins`` bench, the cell runs alone at 0.95 V, which takes about
 14 s, so the planted fault ``cell_widths_model`` reruns that bench and no

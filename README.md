@@ -190,6 +190,9 @@ make sweeps          # outside CI: the checkerboard at 0.95 V, 20 MHz and 0.85 V
 make model-corners   # outside CI: the model's cell margins at every corner, for the datasheet
 make plots           # outside CI: the runs behind the datasheet's plots, and the plots
 make reset-awake     # outside CI: RESET_N pulsed during a write and during a read while awake
+make sense-pairs     # outside CI: the sense amplifier's offset with mismatch on one device group at a time
+make sense-crossings # outside CI: its nominal offset and history at every corner, temperature end and supply
+make long-checkerboard  # outside CI: twice the checkerboard at ss and sf (LONG= picks the settings)
 ```
 
 `make checkerboard` is one whole-macro transient on one thread and takes
