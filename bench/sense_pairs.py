@@ -38,6 +38,13 @@ def study_cell(netlist, group):
     return "\n".join(lines) + "\n"
 
 
+def statistics(numbers):
+    count = len(numbers)
+    mean = sum(numbers) / count
+    sigma = (sum((number - mean) ** 2 for number in numbers) / (count - 1)) ** 0.5 if count > 1 else 0.0
+    return count, mean, sigma
+
+
 def summary(folder):
     """Mean and sigma of each figure over the sample runs under a signoff sim folder."""
     values = {}
@@ -50,9 +57,7 @@ def summary(folder):
             values.setdefault(name, []).append(float(number))
     lines = []
     for name, numbers in values.items():
-        count = len(numbers)
-        mean = sum(numbers) / count
-        sigma = (sum((number - mean) ** 2 for number in numbers) / (count - 1)) ** 0.5 if count > 1 else 0.0
+        count, mean, sigma = statistics(numbers)
         lines.append(f"{folder.name} {name}: {count} runs, mean {mean:.2f}, sigma {sigma:.2f}, "
                      f"least {min(numbers):.2f}, greatest {max(numbers):.2f}")
     return lines
@@ -71,9 +76,7 @@ def sample_means(folder):
         raise ValueError(f"{folder}: no sample runs")
     lines = []
     for corner, numbers in corners.items():
-        count = len(numbers)
-        mean = sum(numbers) / count
-        sigma = (sum((number - mean) ** 2 for number in numbers) / (count - 1)) ** 0.5 if count > 1 else 0.0
+        count, mean, sigma = statistics(numbers)
         lines.append(f"sense_offset {corner}: {count} samples, offset mean {mean:.2f} mV, sigma {sigma:.2f} mV, "
                      f"least {min(numbers):.2f}, greatest {max(numbers):.2f}")
     return lines

@@ -88,8 +88,8 @@ def address_word(address):
     return nibble | (nibble << 8)
 
 
-def checkerboard():
-    seq = Sequence("checkerboard")
+def checkerboard(name="checkerboard"):
+    seq = Sequence(name)
     seq.cells = [address_word(15 - a) for a in range(WORDS)]
     seq.awake = True
     for inverse in (False, True):
@@ -217,14 +217,8 @@ def reset_awake():
 def long_checkerboard():
     # outside CI: twice the checkerboard, the second pass in falling address order with
     # each word read back on the edge after its write
-    seq = Sequence("long_checkerboard")
-    seq.cells = [address_word(15 - a) for a in range(WORDS)]
-    seq.awake = True
-    for inverse in (False, True):
-        for address in range(WORDS):
-            seq.write(address, checkerboard_word(address, inverse))
-        for address in range(WORDS):
-            seq.read(address, checkerboard_word(address, inverse))
+    seq = checkerboard("long_checkerboard")
+    seq.cycles.pop()
     for inverse in (False, True):
         for address in reversed(range(WORDS)):
             seq.write(address, checkerboard_word(address, inverse))
