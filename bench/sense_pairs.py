@@ -65,20 +65,24 @@ def summary(folder):
 
 def sample_means(folder):
     """Mean and sigma of offset_mv for each corner of the sample runs in a bench folder."""
-    corners = {}
+    corners, seconds = {}, {}
     for log in sorted(folder.glob("*_sample_*/run.log")):
         corner = log.parent.name.rsplit("_sample_", 1)[0]
-        found = re.findall(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE)
+        text = log.read_text()
+        found = re.findall(r"^offset_mv = (\S+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise ValueError(f"{log}: {len(found)} offset_mv lines, expected one")
         corners.setdefault(corner, []).append(float(found[0]))
+        elapsed = re.findall(r"^Total elapsed time \(seconds\) = (\S+)", text, re.MULTILINE)
+        seconds[corner] = seconds.get(corner, 0.0) + sum(float(value) for value in elapsed)
     if not corners:
         raise ValueError(f"{folder}: no sample runs")
     lines = []
     for corner, numbers in corners.items():
         count, mean, sigma = statistics(numbers)
         lines.append(f"sense_offset {corner}: {count} samples, offset mean {mean:.2f} mV, sigma {sigma:.2f} mV, "
-                     f"least {min(numbers):.2f}, greatest {max(numbers):.2f}")
+                     f"least {min(numbers):.2f}, greatest {max(numbers):.2f}, "
+                     f"{seconds[corner] / 60:.1f} minutes of ngspice")
     return lines
 
 
