@@ -692,6 +692,12 @@ before the XL and XR resets and the 40 mV row. At ss, -20 C, 0.95 V the
 bench gave 38.3 mV with the 0.6 um by 0.2 um latch NMOS, 38.3 mV at
 1.2 um by 0.2 um and 36.8 mV at 1.4 um by 0.3 um. No size was changed for
 kickback alone, and the split budget counts the largest figure of any run.
+The common mode moves more. In the long checkerboard's waveforms at ss
+(amplifier of commit c9623ce), the high bit line of every column fell from
+about 1.12 V to 0.82 to 0.86 V within about 0.3 ns of SAE rising. That
+comes after the decision, so no split is judged on it, and the reads that
+follow it read without error in every whole-macro run. The restore level
+of the bit lines before the next word line was not measured on its own.
 
 Offset bench too slow for 200 samples
 -------------------------------------
@@ -762,3 +768,7 @@ measured before. It was not taken, and the CI decks keep their setting.
 Gear with the CI shunt and step ran the same sequence to its end at ss
 with 0 errors in 1,024 bits, for 39% more iterations (Simulation cost,
 "Long sequence at ss and sf").
+
+With the resized amplifier of commit 3f84f87, the CI setting ran the long
+sequence to its end at ss and at sf (0 errors in 1,024 bits each), so the
+CI decks keep it and gear stays the fallback for a deck that stops.

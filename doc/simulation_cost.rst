@@ -316,10 +316,46 @@ The larger shunt also moved the gap by 10% where it ran, and was not
 taken. Gear with the CI shunt and step also ran it at ss, for 39% more
 iterations than the CI setting, with a gap 16 ps (7.5%) longer. On the CI
 checkerboard deck (``checkerboard_gear``) gear costs 38% more iterations at
-ss, and moves the gap by +17 ps and the split by -2.5 mV. The long sequence was not run at sf on this
-circuit: the run with the larger shunt there was ended unfinished to free
-its core, and the CI setting was not run there. The CI decks keep their
-setting.
+ss, and moves the gap by +17 ps and the split by -2.5 mV. On that circuit
+the long sequence was not run at sf: the run with the larger shunt there
+was ended unfinished to free its core.
+
+The sense amplifier was then resized (cross-coupled NMOS 1.4 um by 0.3 um,
+commit 5478e1b), which moves the latch events near which every stop fell.
+The long sequence was run again at ss and sf with the CI setting on that
+amplifier (``make long-checkerboard``, decks of commit 7dd4723 with the
+amplifier netlist of commit 3f84f87, which is the one of the CI run below,
+extracted array, two runs beside each other with at most two other
+simulations on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - setting
+     - end and figures
+     - iterations
+     - accepted, rejected points
+   * - long_checkerboard, ss
+     - trap, ``reltol=1e-4 trtol=14 cshunt=1e-17``, 1 ns (CI)
+     - ran to its end: 0 errors in 1,024 bits, split 833.9 mV, gap
+       212.7 ps
+     - 115,929
+     - 20,598, 6,498
+   * - long_checkerboard, sf
+     - the same
+     - ran to its end: 0 errors in 1,024 bits, split 742.2 mV, gap
+       199.7 ps
+     - 115,915
+     - 20,945, 6,366
+
+The CI setting runs twice the checkerboard to its end at ss and sf on the
+amplifier that CI simulates, so the CI decks keep it. Because a
+trapezoidal stop depends on the step history, gear with the same shunt and
+step stays the measured fallback for a deck that stops, at about 38% more
+iterations. Taking it on every checkerboard run would raise CI's
+whole-macro iterations by about 270,000, past the 1,100,000 that the CI
+time allows.
 
 Integration bias on the WL to precharge gap
 -------------------------------------------
