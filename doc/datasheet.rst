@@ -290,9 +290,11 @@ against +1.0 mV nominal, because the input pair then had almost no
 integration time and the latch's own asymmetry reached the input. That
 systematic part is gone. The rows judge the sigma only, and signoff's mean
 statistic is meant for a figure of 0 or 1, so the mean and sigma above are
-read from the runs' logs with ``python3 bench/sense_pairs.py FOLDER
---summary``, where each subfolder of FOLDER is one ``signoff sim`` output
-folder.
+read from the runs' logs. ``.ci/run`` prints both for each corner after the
+signoff run (``python3 bench/sense_pairs.py --samples-of
+build/signoff/arbos/spec/sense_offset``), and ``python3
+bench/sense_pairs.py FOLDER --summary`` does the same for folders of
+``signoff sim``.
 
 The nominal offset and history at every process corner, both temperature
 ends and three supplies are below (``make sense-crossings``). Each

@@ -480,3 +480,121 @@ runs on edited copies, and no whole-macro run.
        cell is next drawn (a VSS shield beside BLB fits in the 410 nm free
        on the tie column).
      - checkerboard and wake at every corner on the extracted array.
+
+Fifth review
+------------
+
+The fifth review read the change that made room in CI (awake decks,
+trapezoidal integration and the repairs E1 to E13) with its netlists,
+benches, post scripts and documents, beside the clean-clone CI run of
+commit 046ca85, and ran no simulation of its own. The CI rows named below
+ran in ``.ci/run`` on a clean clone of commit CICOMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - ``arbos_senseamp`` reset only SL and SR, so XL and XR sat near
+       VDDP - Vtn when SAE rose, the input pair had almost no integration
+       time and the latch's own mismatch reached the input. The 20-sample
+       offset row could not tell 48.7 from 56.9 mV against its 60 mV limit,
+       the samples' mean was -33.3 mV against +1.0 mV nominal, and the
+       400 mV split budget left out the history.
+     - major
+     - SAE-gated PMOS reset XL and XR as well. Runs with mismatch on one
+       device group at a time (``make sense-pairs``) showed the
+       cross-coupled NMOS setting 31.4 of the 32.8 mV, so they are 1.4 um
+       by 0.3 um in place of 0.6 um by 0.2 um (design notes). The offset
+       has its own bench, ``sense_offset`` (the amplifier with its
+       precharge and write driver on the column's bit-line capacitance, one
+       four-cycle transient a step of both threshold searches), judged on
+       200 samples at tt (``sense_offset_sigma``) and at ff, -20 C, 1.32 V
+       (``sense_offset_sigma_fast_cold``), the crossing of the largest
+       nominal offset plus history. CI prints the samples' mean beside the
+       sigma. The split budget (mean offset, 6 sigma, kickback, nominal
+       offset and history) is written beside the split rows and in the
+       datasheet, 196.3 mV against 400 mV.
+     - ``sense_offset`` at tt and ff, -20 C, 200 samples each;
+       ``senseamp`` (kickback, SAE to Q) at every corner and at ss, -20 C,
+       0.95 V; ``make sense-crossings`` (30 nominal crossings) and
+       ``make sense-pairs`` outside CI. ``tests/test_sense_pairs.py``.
+   * - C2
+     - The awake start removed the whole-macro wake-ups at slow-hot (the
+       weakest header) and fast-cold (the largest in-rush), no deck wrote as
+       the first access after READY, and the awake check read VDDP at time
+       zero, which the deck's own ``.ic`` sets.
+     - major
+     - The access sequence starts asleep again and wakes the macro before its
+       reads, so the three access runs (ss at -20 and 85 C, ff at -20 C)
+       judge their reads after a wake-up, and new project rows
+       ``access_wake_time_slow``, ``access_wake_time_fast_cold``,
+       ``access_wake_vddp_slow`` and ``access_wake_vddp_fast_cold`` hold
+       their release-to-READY time and VDDP at wake-up edge 4 to the limits
+       of the wake rows. The wake bench's second wake-up writes word 12
+       first, and the word is read back with the rest. The awake check reads
+       READY and VDDP at edge 0 and fails an awake run in which READY falls
+       before any RESET_N pulse.
+     - access at ss, both temperature ends, and ff, -20 C; wake at every
+       corner. Tests on an ideal macro: READY or VDDP low at edge 0, a
+       deck judged at edge 0 and not at time zero, and READY falling in an
+       awake run.
+   * - C3
+     - The settings table gave the checkerboard and wake decks no node
+       shunt, which both carry, and the integration method's bias on the
+       WL to precharge gap (2 to 8% shorter than under gear) had no tighter
+       reference.
+     - minor
+     - The table gives ``cshunt=1e-17`` for both decks. One trapezoidal
+       checkerboard at ``reltol=1e-5`` beside the CI deck at tt, 1.2 V gives
+       a gap of 186.2 against 183.8 ps, so the CI deck reads the gap 1.3%
+       short (Simulation cost, "Integration bias on the WL to precharge
+       gap").
+     - ``signoff sim bench/long.toml checkerboard_tight --corner tt --at
+       vdd=1.2`` beside the CI checkerboard, outside CI.
+   * - C4
+     - The collapse that the weak cell sees when it flips was not recorded,
+       so the gap between it and the level of the I_W rows was unknown at
+       0.95 V.
+     - minor
+     - The collapse bench prints VDDC of the weak column when the weak
+       cell's nodes cross (``v_col_flip_v``), the level of an unloaded
+       switch at that moment (``iw_level_v``, the level of the I_W rows) and
+       the gap. At 0.95 V the cell flips with VDDC 115 to 210 mV above the
+       I_W level, while VDDC is still falling, and nominal I_W at the flip
+       level differs by at most 0.06 uA except at ff, 85 C (47.4 against
+       45.6 uA) (datasheet, Collapse at the weak cell's flip).
+     - collapse at every corner at 0.95 and 1.32 V.
+   * - C5
+     - ``doc/crossings.rst`` named two runs by an absolute path of the
+       machine, and ``flow/seq_spice.py`` read the kit from a fixed path.
+     - minor
+     - The runs are named by their commands. The sequencer scripts, the
+       layout plot script and ``.ci/run`` take the kit from PDK_ROOT alone
+       and stop with a message when it is unset or does not hold the kit.
+     - ``tests/test_seq_spice.py``; ``make sequencer`` gives a
+       byte-identical netlist.
+   * - C6
+     - A held-out sequence of 160 accesses stopped at ss, 1.08 V, -20 C
+       under the CI decks' trapezoidal integration, so the CI runs at ss
+       passed by an unmeasured margin.
+     - major
+     - A sequence of the project's own, ``long_checkerboard`` (twice the
+       checkerboard, the second pass in falling address order with each word
+       read back after its write), is typed out by the generator with any
+       setting. On the amplifier of commit c9623ce the CI setting ran it at
+       ss and the ten times larger shunt stopped it after 21 cycles, so the
+       shunt does not decide a stop and was not taken (it also moved the
+       gap by 10%). Gear ran it at ss for 39% more iterations. On the
+       resized amplifier that CI simulates, the CI setting ran it to its end
+       at ss and sf with 0 errors in 1,024 bits each, so the CI decks keep
+       it, and gear is the measured fallback (Simulation cost, "Long
+       sequence at ss and sf"; design notes).
+     - ``make long-checkerboard`` at ss and sf, outside CI, decks of commit
+       7dd4723 with the amplifier of commit 3f84f87; ``bench/long.toml``
+       holds the variants. Tests of the generator's variants.
