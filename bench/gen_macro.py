@@ -71,6 +71,10 @@ VARIANTS = {
     "tight": ("trap", "reltol=1e-5 trtol=14 cshunt=1e-17", "1n"),
 }
 
+# decks that switch to gear below 0.9 V: trapezoidal integration stopped the 0.85 V,
+# 10 MHz checkerboard at its last read with the resized sense amplifier
+LOW_SUPPLY_GEAR = ("checkerboard",)
+
 # pins whose current the sleep_high bench measures through its sense sources
 PINS = ["clk", "sleep", "reset_n", "en", "we"] + [f"a{b}" for b in range(4)] + [f"d{b}" for b in range(BITS)]
 
@@ -308,6 +312,9 @@ def deck(name, variant=None):
     saved += [f"v(xarr.xc{r}_{c}.q)" for r, c in PRESET_CHECK]
 
     method, tolerance, step = VARIANTS[variant] if variant else SETTINGS[name]
+    low_supply = []
+    if name in LOW_SUPPLY_GEAR and not variant:
+        low_supply = ["if supply < 0.9", "  option method=gear", "end"]
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [
         f".csparam tstop = {stop}",
@@ -316,6 +323,7 @@ def deck(name, variant=None):
         f".options klu method={method} {tolerance}",
         ".control",
         *[f"save {' '.join(saved[i:i + 8])}" for i in range(0, len(saved), 8)],
+        *low_supply,
         f"tran 20p $&tstop 0 {step}",
         "set wr_singlescale",
         "set wr_vecnames",
