@@ -313,7 +313,7 @@ def deck(name, variant=None):
 
     method, tolerance, step = VARIANTS[variant] if variant else SETTINGS[name]
     low_supply = []
-    if name in LOW_SUPPLY_GEAR and not variant:
+    if name in LOW_SUPPLY_GEAR:
         low_supply = ["if supply < 0.9", "  option method=gear", "end"]
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [
