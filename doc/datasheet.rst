@@ -351,6 +351,35 @@ read of 0 lies 5 to 28 mV (twice the history) below that after a read of 1.
      - -0.9 / -8.7
      - -2.7 / -10.5
 
+The reset of XL and XR and the larger latch NMOS moved the figures that
+CI judges as below, worst over the corners where CI runs each, from the
+clean-clone CI run of commit ce901aa to that of commit 68bf5e4 (extracted
+array and bitcells, schematic amplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ce901aa
+     - 68bf5e4
+     - where
+   * - read access time
+     - 2.47 ns
+     - 2.54 ns (2.50 ns at -20 C)
+     - access, ss, 1.08 V, 85 C; now after a wake-up
+   * - kickback
+     - 33.7 mV
+     - 37.1 mV
+     - senseamp, ff then, sf and ss now
+   * - SAE to Q at a 100 mV split
+     - 0.673 ns
+     - 0.739 ns
+     - senseamp, ss, -20 C, 0.95 V
+   * - smallest split at SAE
+     - 715 mV
+     - 742 mV
+     - checkerboard, sf, 1.08 V
+
 Split budget
 ~~~~~~~~~~~~
 

@@ -772,3 +772,20 @@ with 0 errors in 1,024 bits, for 39% more iterations (Simulation cost,
 With the resized amplifier of commit 3f84f87, the CI setting ran the long
 sequence to its end at ss and at sf (0 errors in 1,024 bits each), so the
 CI decks keep it and gear stays the fallback for a deck that stops.
+
+Trapezoidal integration stops the 0.85 V checkerboard
+-----------------------------------------------------
+
+In the clean-clone CI run of commit 68bf5e4 the stretch checkerboard at
+0.85 V, 10 MHz, tt stopped with 'timestep too small' at 6.354 us, 3.6 ns
+after the edge of its last read, where the output latches regenerate,
+after 132,932 Newton iterations (the whole run took 65,857 on the
+amplifier before the XL and XR resets). The stretch row gates nothing, so
+signoff met all 54 rows, and the CI run failed in its cost report, which
+refuses a stopped run. Every 50 MHz checkerboard and wake run of that CI
+and the long checkerboard at ss and sf ran to their ends. The checkerboard
+deck now switches to gear integration when its supply is below 0.9 V
+(``option method=gear`` in its control block), which is the measured
+fallback of the long-sequence runs and which ran the 0.85 V checkerboard
+before (Simulation cost). The 50 MHz decks keep trapezoidal integration.
+

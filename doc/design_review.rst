@@ -488,7 +488,9 @@ The fifth review read the change that made room in CI (awake decks,
 trapezoidal integration and the repairs E1 to E13) with its netlists,
 benches, post scripts and documents, beside the clean-clone CI run of
 commit 046ca85, and ran no simulation of its own. The CI rows named below
-ran in ``.ci/run`` on a clean clone of commit CICOMMIT.
+ran in ``.ci/run`` on a clean clone of commit 68bf5e4, which met all 54
+rows and then failed in its cost report on the stopped 0.85 V stretch run
+(design notes, "Trapezoidal integration stops the 0.85 V checkerboard").
 
 .. list-table::
    :header-rows: 1

@@ -68,13 +68,19 @@ then stop.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this repository
-at commit ce901aa on 2026-12-26, run alone with `time` and an empty HOME
-(88.3 minutes of wall time and 600.3 CPU-minutes on eight cores), unless a
+at commit 68bf5e4 on 2026-12-27, run alone with `time` and an empty HOME
+(104.3 minutes of wall time and 748.2 CPU-minutes on eight cores), unless a
 row names another run. `signoff run signoff/arbos_array.toml` ended
 SIGNOFF PASS and `signoff run signoff/arbos.toml` ended SIGNOFF OPEN: all
-49 rows were met, and the one open item is the planted fault `cell_widths`,
+54 rows were met, and the one open item is the planted fault `cell_widths`,
 which `rsnm_spread` does not catch (design notes); the same patch is
-caught by `model_read_fail`. The datasheet, `doc/datasheet.rst`, gives
+caught by `model_read_fail`. That CI run then failed in its cost report,
+because the stretch checkerboard at 0.85 V, 10 MHz had stopped with
+'timestep too small' 3.6 ns after the edge of its last read, and a stretch
+row gates nothing in signoff. The checkerboard deck now switches to gear
+integration below 0.9 V (commit after 68bf5e4), which was run once at that
+corner alone (stretch row below); the full CI was not run again after it.
+The datasheet, `doc/datasheet.rst`, gives
 the figures in full.
 **Extracted** marks a figure from the extracted bitcell, switch or
 array, with the rest of the macro (periphery, sequencer) simulated from its
@@ -87,10 +93,10 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 | checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | all ten runs, five corners at 1.08 and 1.32 V | extracted |
 | function at typical, bit errors (512 bits) | 0 | 0 | tt, 1.2 V, 27 C | extracted |
 | checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 | tt | extracted |
-| read access time, clock edge to sense output | 5 ns | 2.47 ns | ss, 1.08 V, 85 C | extracted |
-| sleep release to READY | 120 ns | 100.02 ns | ss; all five corners | extracted |
+| read access time, clock edge to sense output | 5 ns | 2.54 ns | ss, 1.08 V, 85 C, after a wake-up | extracted |
+| sleep release to READY | 120 ns | 100.02 ns | ss; wake at all five corners, access at ss, -20 and 85 C, and ff, -20 C | extracted |
 | pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | all five corners | extracted |
-| active current, 50 MHz, alternating read and write | 120 uA | 80.6 uA | tt | extracted |
+| active current, 50 MHz, alternating read and write | 120 uA | 84.3 uA | tt | extracted |
 | sleep current | 3 uA (stretch 1.5 uA) | 0.674 uA | ff, 1.32 V, 85 C | extracted |
 | read SNM over the 25 mV floor, mean of 200 samples | 0 mV | 138.9 mV | fs, 85 C, 0.95 V | extracted |
 | read SNM margin sigma over mean | 0.25 | 0.080 | fs, 85 C, 0.95 V | extracted |
@@ -98,19 +104,19 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 | I_W sigma over mean | 0.25 | 0.097 | ss, -20 C, 0.95 V | extracted |
 | hold SNM over the floor at the collapse level, mean | 0 mV | 220.6 mV | fs, 85 C, 0.95 V | extracted |
 | hold margin sigma over mean | 0.25 | 0.043 | fs, 85 C, 0.95 V | extracted |
-| model read access time against the extracted macro | 15% | 0.14% (1.521 ns against 1.519 ns) | tt, 1.2 V, 27 C | model and extracted |
+| model read access time against the extracted macro | 15% | 0.22% (1.558 ns against 1.562 ns) | tt, 1.2 V, 27 C | model and extracted |
 | sequencer: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | sequencer: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 5.39 ns, 0.136 ns, 0 | kit flow, slow and fast libraries | routed sequencer |
 | sequencer leakage, from its library | none | 39.4 nW | kit flow | routed sequencer |
-| project: sense-amplifier offset sigma, 20 samples | 60 mV | 56.9 mV | tt | extracted bitcells |
-| project: sense-amplifier kickback | 40 mV | 33.7 mV | ff | extracted bitcells |
-| project: SAE to Q at a 100 mV split | 1 ns | 0.673 ns | ss, -20 C, 0.95 V | extracted bitcells |
-| project: smallest bit-line split at SAE | 400 mV | 715 mV | checkerboard, sf, 1.08 V | extracted |
-| project: WL to precharge gap | 100 ps | 132.2 ps | access, ff, -20 C | extracted |
+| project: sense-amplifier offset sigma, 200 samples (mean) | 60 mV | 21.0 mV (-1.1 mV); 22.9 mV (-3.5 mV) | tt; ff, -20 C, 1.32 V | schematic amplifier |
+| project: sense-amplifier kickback | 40 mV | 37.1 mV | sf and ss | extracted bitcells |
+| project: SAE to Q at a 100 mV split | 1 ns | 0.739 ns | ss, -20 C, 0.95 V | extracted bitcells |
+| project: smallest bit-line split at SAE | 400 mV | 742 mV | checkerboard, sf, 1.08 V | extracted |
+| project: WL to precharge gap | 100 ps | 132.6 ps | access, ff, -20 C | extracted |
 | project: 4-sigma weak cell written within the assist pulse | 1 | 1 | all five corners at 0.95 and 1.32 V | extracted |
 | project: weak cell's written node over its partner's switching point as WL falls | 0 mV | 384.7 mV | sf, -20 C, 0.95 V | extracted |
 | project: VDDC restored before WL falls, slack | 0 ns | 4.95 ns | ss, 0.95 V | extracted |
-| project: lowest VDDC in the assist pulse | 0.45 V | 0.670 V | ff, 0.95 V | extracted |
+| project: lowest VDDC in the assist pulse | 0.45 V | 0.669 V | ff, 0.95 V | extracted |
 | project: input setup and hold needed at the pins | 0.3 ns each | 0.255 ns, 0.159 ns | ss, -20 C, 0.95 V | schematic |
 | project: sleep with every input high, VDD and pin current; VDDP | 3 uA; 0.2 V | 0.678 uA; 0.030 V | ff, 1.32 V, 85 C | extracted |
 | project: Q edges from entry edge 2 to ISO; Q bits at 1 after wake-up | 0; 0 | 0; 0 | wake, all five corners | extracted |
@@ -118,12 +124,12 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 | project: LU.b and wide-metal violations, drawn array | 0, 0 | 0, 0 | own check | drawn layout |
 | project: log10 of the model's read-fail probability of one cell at 0.95 V | -40 | -47.1 | tt, 27 C | model |
 
-The 23 whole-macro runs of the rows in that CI took 981,778 Newton
-iterations in all (`bench/cost.py build/signoff/arbos`, which also lists
-the planted fault's rerun of the sleep bench), 64.7% of the 1,517,683 of
-the CI run of commit b69866b. The checkerboard, access and active decks start awake, and
-every whole-macro deck but the sleep decks uses trapezoidal integration
-(Simulation cost).
+The 23 whole-macro runs of the rows in that CI took 1,067,704 Newton
+iterations in all, counting the 132,932 of the stopped 0.85 V run up to
+its stop, against 981,778 in the CI run of commit ce901aa. The
+checkerboard and active decks start awake, the access and wake decks
+asleep, and every whole-macro deck but the sleep decks uses trapezoidal
+integration, with gear in the checkerboard below 0.9 V (Simulation cost).
 
 The open items are listed in `signoff/pending`: the cell-width fault that
 `rsnm_spread` misses, and the simulation-time budget of each whole-macro
