@@ -23,7 +23,7 @@ Settings
      - step limit
    * - checkerboard
      - awake
-     - trap, ``reltol=1e-4 trtol=14``
+     - trap, ``reltol=1e-4 trtol=14``; gear below 0.9 V
      - ``cshunt=1e-17`` (0.01 fF on every node)
      - 1 ns
    * - access
@@ -624,6 +624,25 @@ rerun of the 2,000 read-SNM samples of ``rsnm_spread`` for the planted fault
 model's fault no longer reruns the macro read. The wall time and the
 per-run budget of 20 minutes stay in ``signoff/pending`` under
 ``sim-time-budget``.
+
+``.ci/run`` on a clean clone of commit 68bf5e4 (access runs asleep, the
+resized sense amplifier and its own offset bench), run alone in the same
+way, took 104.3 minutes of wall time and 748.2 CPU-minutes (user 740.1,
+system 8.1). The drawn array passed, the macro's 54 rows were met with only
+``cell_widths`` open, and the run then failed in ``bench/cost.py`` on the
+stopped 0.85 V checkerboard (design notes, "Trapezoidal integration stops
+the 0.85 V checkerboard"). Its 23 whole-macro runs took 1,067,704 Newton
+iterations, 132,932 of them in the stopped run. Each 50 MHz checkerboard
+took 52,232 to 60,769 iterations, as before, but 26.7 to 34.0 minutes of
+simulation, and each wake run 43,620 to 46,348 iterations in about 25
+minutes, so this machine took about 35% longer per iteration than the one
+of the ce901aa run. The access runs took 19,547 to 20,043 iterations with
+their wake-up. The macro's rows took 91.0 minutes and the planted faults
+8.7. The 400 samples of the offset rows took 27.1 minutes of ngspice in
+all (13.6 at tt and 13.5 at ff, -20 C), against about 99 CPU-minutes for
+the 20 samples and six nominal runs of the old senseamp bench. The
+checkerboard deck now takes gear below 0.9 V, which was run at 0.85 V
+alone and not in a full CI run.
 
 Earlier CI runs
 ~~~~~~~~~~~~~~~
