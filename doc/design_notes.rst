@@ -788,4 +788,8 @@ deck now switches to gear integration when its supply is below 0.9 V
 (``option method=gear`` in its control block), which is the measured
 fallback of the long-sequence runs and which ran the 0.85 V checkerboard
 before (Simulation cost). The 50 MHz decks keep trapezoidal integration.
+With it the 0.85 V run read 0 errors in 512 bits in 86,132 iterations,
+with a split of 613.9 mV and a gap of 282.9 ps (``signoff sim
+signoff/arbos.toml checkerboard --corner tt --at vdd=0.85 --at
+period_ns=100``, run alone, not in a full CI run).
 

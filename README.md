@@ -78,8 +78,9 @@ caught by `model_read_fail`. That CI run then failed in its cost report,
 because the stretch checkerboard at 0.85 V, 10 MHz had stopped with
 'timestep too small' 3.6 ns after the edge of its last read, and a stretch
 row gates nothing in signoff. The checkerboard deck now switches to gear
-integration below 0.9 V (commit after 68bf5e4), which was run once at that
-corner alone (stretch row below); the full CI was not run again after it.
+integration below 0.9 V (commit after 68bf5e4). Run once alone at that
+corner, it read 0 errors in 512 bits in 86,132 iterations, with a split of
+613.9 mV and a gap of 282.9 ps; the full CI was not run again after it.
 The datasheet, `doc/datasheet.rst`, gives
 the figures in full.
 **Extracted** marks a figure from the extracted bitcell, switch or
@@ -92,7 +93,7 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 |---|---|---|---|---|
 | checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | all ten runs, five corners at 1.08 and 1.32 V | extracted |
 | function at typical, bit errors (512 bits) | 0 | 0 | tt, 1.2 V, 27 C | extracted |
-| checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 | tt | extracted |
+| checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 (gear below 0.9 V, run alone after the CI run; it stopped in that CI run) | tt | extracted |
 | read access time, clock edge to sense output | 5 ns | 2.54 ns | ss, 1.08 V, 85 C, after a wake-up | extracted |
 | sleep release to READY | 120 ns | 100.02 ns | ss; wake at all five corners, access at ss, -20 and 85 C, and ff, -20 C | extracted |
 | pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | all five corners | extracted |
