@@ -66,9 +66,9 @@ SETTINGS = {
 
 # other settings for a deck typed out outside CI, as NAME:VARIANT
 VARIANTS = {
-    "shunt": ("trap", "reltol=1e-4 trtol=14 cshunt=1e-16", "1n"),
-    "gear": ("gear", "reltol=1e-4 trtol=14 cshunt=1e-17", "1n"),
-    "tight": ("trap", "reltol=1e-5 trtol=14 cshunt=1e-17", "1n"),
+    "shunt": ("trap", FUNCTIONAL.replace("cshunt=1e-17", "cshunt=1e-16"), "1n"),
+    "gear": ("gear", FUNCTIONAL, "1n"),
+    "tight": ("trap", FUNCTIONAL.replace("reltol=1e-4", "reltol=1e-5"), "1n"),
 }
 
 # decks that switch to gear below 0.9 V: trapezoidal integration stopped the 0.85 V,
