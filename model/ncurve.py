@@ -17,10 +17,10 @@ can rise there without a dip, and I_W is then the current at that point, so
 the figure stays continuous as the dip forms.
 """
 
+import math
 from dataclasses import dataclass
 
-import numpy as np
-
+# plain Python, no NumPy, for the same reason as model.snm
 MIN_POINTS = 8
 
 
@@ -34,12 +34,13 @@ class NCurve:
 
 
 def _array(values, name):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1:
-        raise ValueError(f"{name}: expected a 1-D array")
-    if values.size < MIN_POINTS:
-        raise ValueError(f"{name}: {values.size} points, at least {MIN_POINTS} needed")
-    if not np.all(np.isfinite(values)):
+    try:
+        values = [float(x) for x in values]
+    except TypeError:
+        raise ValueError(f"{name}: expected a 1-D array") from None
+    if len(values) < MIN_POINTS:
+        raise ValueError(f"{name}: {len(values)} points, at least {MIN_POINTS} needed")
+    if not all(math.isfinite(x) for x in values):
         raise ValueError(f"{name}: values that are not finite")
     return values
 
@@ -53,24 +54,25 @@ def valley(voltage, current, opposite):
     voltage = _array(voltage, "voltage")
     current = _array(current, "current")
     opposite = _array(opposite, "opposite")
-    if not voltage.shape == current.shape == opposite.shape:
+    if not len(voltage) == len(current) == len(opposite):
         raise ValueError("voltage, current and opposite arrays differ in length")
-    if np.any(np.diff(voltage) <= 0):
+    if any(b <= a for a, b in zip(voltage, voltage[1:])):
         raise ValueError("swept voltage is not strictly increasing")
 
-    above = voltage >= opposite
+    above = [v >= o for v, o in zip(voltage, opposite)]
     if above[0] or not above[-1]:
         raise ValueError("the swept node does not cross the opposite node inside the sweep")
-    split = int(np.argmax(above))
-    if not np.all(above[split:]):
+    split = above.index(True)
+    if not all(above[split:]):
         raise ValueError("the swept node crosses the opposite node more than once")
 
-    peak = int(np.argmax(current[:split]))
-    low = split + int(np.argmin(current[split:]))
+    # the first of equal extremes, as the index of the peak and of the valley
+    peak = max(range(split), key=current.__getitem__)
+    low = min(range(split, len(current)), key=current.__getitem__)
     return NCurve(
-        split_v=float(voltage[split]),
-        peak_v=float(voltage[peak]),
-        peak_i=float(current[peak]),
-        valley_v=float(voltage[low]),
-        valley_i=float(current[low]),
+        split_v=voltage[split],
+        peak_v=voltage[peak],
+        peak_i=current[peak],
+        valley_v=voltage[low],
+        valley_i=current[low],
     )

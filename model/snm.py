@@ -9,12 +9,15 @@ the largest distance in v between the two curves inside the eye, divided by
 sqrt(2).
 """
 
+import math
+from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
+# plain Python, no NumPy: the cell benches' post script runs once for each of
+# thousands of short runs, and importing NumPy took most of its time
 MIN_POINTS = 8
+ROOT2 = math.sqrt(2.0)
 
 
 @dataclass(frozen=True)
@@ -24,26 +27,59 @@ class Butterfly:
     lobe_lower: float
 
 
+def _values(values, name):
+    try:
+        return [float(x) for x in values]
+    except TypeError:
+        raise ValueError(f"{name}: expected one value at each point") from None
+
+
 def _curve(swept, output, name):
-    swept = np.asarray(swept, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if swept.ndim != 1 or swept.shape != output.shape:
+    swept = _values(swept, name)
+    output = _values(output, name)
+    if len(swept) != len(output):
         raise ValueError(f"{name}: swept and output arrays differ in shape")
-    if swept.size < MIN_POINTS:
-        raise ValueError(f"{name}: {swept.size} points, at least {MIN_POINTS} needed")
-    if not (np.all(np.isfinite(swept)) and np.all(np.isfinite(output))):
+    if len(swept) < MIN_POINTS:
+        raise ValueError(f"{name}: {len(swept)} points, at least {MIN_POINTS} needed")
+    if not all(math.isfinite(x) for x in swept + output):
         raise ValueError(f"{name}: values that are not finite")
-    if np.any(np.diff(swept) <= 0):
+    if any(b <= a for a, b in zip(swept, swept[1:])):
         raise ValueError(f"{name}: swept input is not strictly increasing")
     return swept, output
 
 
 def _rotated(q, qb, name):
-    u = (q - qb) / np.sqrt(2.0)
-    v = (q + qb) / np.sqrt(2.0)
-    if np.any(np.diff(u) <= 0):
+    u = [(a - b) / ROOT2 for a, b in zip(q, qb)]
+    v = [(a + b) / ROOT2 for a, b in zip(q, qb)]
+    if any(b <= a for a, b in zip(u, u[1:])):
         raise ValueError(f"{name}: transfer curve is not monotonic")
     return u, v
+
+
+def _interp(x, xs, ys):
+    """ys at x on the piecewise-linear curve through (xs, ys), xs rising and x inside them."""
+    i = min(max(bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    slope = (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])
+    return ys[i] + slope * (x - xs[i])
+
+
+def _sign(x):
+    return (x > 0) - (x < 0)
+
+
+def _runs(values):
+    """Runs of one sign (positive, zero or negative) in order."""
+    runs = []
+    for value in values:
+        if runs and _sign(value) == _sign(runs[-1][-1]):
+            runs[-1].append(value)
+        else:
+            runs.append([value])
+    return runs
+
+
+def _ptp(values):
+    return max(values) - min(values)
 
 
 def butterfly(q_forced, qb_out, qb_forced, q_out):
@@ -58,25 +94,42 @@ def butterfly(q_forced, qb_out, qb_forced, q_out):
 
     # flat runs past both ends of each sweep close every eye at a crossing,
     # even where one curve stops short of the other
-    reach = 4.0 * max(np.ptp(q_a), np.ptp(qb_a), np.ptp(qb_b), np.ptp(q_b))
-    q_a = np.concatenate(([q_a[0] - reach], q_a, [q_a[-1] + reach]))
-    qb_a = np.concatenate(([qb_a[0]], qb_a, [qb_a[-1]]))
-    q_b = np.concatenate(([q_b[-1]], q_b[::-1], [q_b[0]]))
-    qb_b = np.concatenate(([qb_b[-1] + reach], qb_b[::-1], [qb_b[0] - reach]))
+    reach = 4.0 * max(_ptp(q_a), _ptp(qb_a), _ptp(qb_b), _ptp(q_b))
+    q_a = [q_a[0] - reach] + q_a + [q_a[-1] + reach]
+    qb_a = [qb_a[0]] + qb_a + [qb_a[-1]]
+    q_b = [q_b[-1]] + q_b[::-1] + [q_b[0]]
+    qb_b = [qb_b[-1] + reach] + qb_b[::-1] + [qb_b[0] - reach]
 
     u_a, v_a = _rotated(q_a, qb_a, "curve A")
     u_b, v_b = _rotated(q_b, qb_b, "curve B")
 
     # both curves are piecewise linear in u, so the widest point of an eye is at a vertex
-    grid = np.union1d(u_a, u_b)
-    grid = grid[(grid >= max(u_a[0], u_b[0])) & (grid <= min(u_a[-1], u_b[-1]))]
-    gap = np.interp(grid, u_a, v_a) - np.interp(grid, u_b, v_b)
+    low, high = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    grid = [u for u in sorted(set(u_a) | set(u_b)) if low <= u <= high]
+    gap = [_interp(u, u_a, v_a) - _interp(u, u_b, v_b) for u in grid]
 
     # runs of one sign between crossings, less the open tails at both ends
-    runs = np.split(gap, np.flatnonzero(np.diff(np.sign(gap))) + 1)[1:-1]
-    upper = max((run.max() for run in runs if run[0] > 0), default=0.0) / np.sqrt(2.0)
-    lower = max((-run.min() for run in runs if run[0] < 0), default=0.0) / np.sqrt(2.0)
-    return Butterfly(snm=float(min(upper, lower)), lobe_upper=float(upper), lobe_lower=float(lower))
+    runs = _runs(gap)[1:-1]
+    upper = max((max(run) for run in runs if run[0] > 0), default=0.0) / ROOT2
+    lower = max((-min(run) for run in runs if run[0] < 0), default=0.0) / ROOT2
+    return Butterfly(snm=min(upper, lower), lobe_upper=upper, lobe_lower=lower)
+
+
+class Table:
+    """Rows of a wrdata file: table[:, k] is column k as a list, table[i, k] one value."""
+
+    def __init__(self, rows):
+        self.rows = rows
+
+    @property
+    def shape(self):
+        return (len(self.rows), len(self.rows[0]))
+
+    def __getitem__(self, key):
+        row, column = key
+        if isinstance(row, slice):
+            return [values[column] for values in self.rows[row]]
+        return self.rows[row][column]
 
 
 def read_wrdata(path, columns):
@@ -96,9 +149,8 @@ def read_wrdata(path, columns):
     if not rows:
         raise ValueError(f"{path}: no data rows")
 
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
+    if not all(math.isfinite(x) for row in rows for x in row):
         raise ValueError(f"{path}: values that are not finite")
-    if columns % 2 or np.any(table[:, 0::2] != table[:, :1]):
+    if columns % 2 or any(x != row[0] for row in rows for x in row[0::2]):
         raise ValueError(f"{path}: not pairs of one scale and one vector")
-    return table
+    return Table(rows)
