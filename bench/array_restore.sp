@@ -98,6 +98,8 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .csparam t_stop = {t_start + t_pulse + 2n}
 .control
 save v(wa) v(wa_n) v(xarr.vddc0) v(xarr.vddc1) v(xarr.vddc2) v(xarr.vddc3) v(xarr.vddc4) v(xarr.vddc5) v(xarr.vddc6) v(xarr.vddc7) v(xarr.vddc8) v(xarr.vddc9) v(xarr.vddc10) v(xarr.vddc11) v(xarr.vddc12) v(xarr.vddc13) v(xarr.vddc14) v(xarr.vddc15)
+* a 20 ps step limit: with the 2 ps print step as the limit each run took 3.4 minutes,
+* and 20 ps moves t_restore_ns by under 0.4 ps at all five corners
 tran 2p $&t_stop 0 20p
 let half = supply / 2
 let near = 0.95 * supply

@@ -69,6 +69,8 @@ VARIANTS = {
     "shunt": ("trap", FUNCTIONAL.replace("cshunt=1e-17", "cshunt=1e-16"), "1n"),
     "gear": ("gear", FUNCTIONAL, "1n"),
     "tight": ("trap", FUNCTIONAL.replace("reltol=1e-4", "reltol=1e-5"), "1n"),
+    "chg": ("trap", FUNCTIONAL + " chgtol=1e-13", None),
+    "trtol28": ("trap", FUNCTIONAL.replace("trtol=14", "trtol=28"), None),
 }
 
 # decks that switch to gear below 0.9 V: trapezoidal integration stopped the 0.85 V,
@@ -312,6 +314,8 @@ def deck(name, variant=None):
     saved += [f"v(xarr.xc{r}_{c}.q)" for r, c in PRESET_CHECK]
 
     method, tolerance, step = VARIANTS[variant] if variant else SETTINGS[name]
+    # a variant without its own step limit keeps the deck's
+    step = step or SETTINGS[name][2]
     low_supply = []
     if name in LOW_SUPPLY_GEAR:
         low_supply = ["if supply < 0.9", "  option method=gear", "end"]
