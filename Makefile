@@ -95,13 +95,18 @@ plots: all
 	  --access $(DATASHEET)/access_50mhz/spec/access/* $(DATASHEET)/access_20mhz/spec/access/* \
 	  --rsnm $(DATASHEET)/rsnm/spec/rsnm/* --nwrite $(DATASHEET)/nwrite/spec/nwrite/* --wake $(DATASHEET)/wake/spec/wake/tt
 
-# everything CI runs
+# everything CI runs. The drawn array's sign-off uses at most five cores, so it runs
+# beside the tests and the start of the macro's; its log is printed when it ends, and
+# either failing fails the target.
+ARRAY_LOG := build/signoff_arbos_array.log
 test: all
-	$(PYTHON) -m pytest -q tests
-	bash tb/seq_sim.sh
-	cat signoff/pending
-	signoff run signoff/arbos_array.toml
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/arbos_array.toml > $(ARRAY_LOG) 2>&1 & array=$$!; \
+	{ $(PYTHON) -m pytest -q tests && bash tb/seq_sim.sh && cat signoff/pending && \
+	  signoff run $(CONFIG); } || status=1; \
+	wait $$array || status=1; \
+	echo "signoff run signoff/arbos_array.toml"; cat $(ARRAY_LOG); \
+	[ $$status -eq 0 ]
 	$(PYTHON) bench/sense_pairs.py --samples-of build/signoff/arbos/spec/sense_offset
 	$(PYTHON) bench/cost.py build/signoff/arbos
 

@@ -71,6 +71,8 @@ VARIANTS = {
     "tight": ("trap", FUNCTIONAL.replace("reltol=1e-4", "reltol=1e-5"), "1n"),
     "chg": ("trap", FUNCTIONAL + " chgtol=1e-13", None),
     "trtol28": ("trap", FUNCTIONAL.replace("trtol=14", "trtol=28"), None),
+    "step1n": ("trap", FUNCTIONAL, "1n"),
+    "tp20": ("trap", FUNCTIONAL, "$&tmax"),
 }
 
 # decks that switch to gear below 0.9 V: trapezoidal integration stopped the 0.85 V,
@@ -322,6 +324,7 @@ def deck(name, variant=None):
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [
         f".csparam tstop = {stop}",
+        *([".csparam tmax = {tp/20}"] if step == "$&tmax" else []),
         ".csparam supply = {vdd}",
         "* KLU takes half the time of the default solver here",
         f".options klu method={method} {tolerance}",
