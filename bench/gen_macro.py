@@ -50,11 +50,14 @@ PRESET_CHECK = [(r, r) for r in range(WORDS)]
 # so those two take the shunt as well. trtol=14 lets the steps grow with the Newton
 # solve kept as tight. The 200 ps limit is kept only where VDDP ramps up from a
 # discharged periphery (wake), where longer steps stopped at sf; the awake decks take
-# 1 ns, and the access bench 100 ps because it times edges.
+# 1 ns at 50 MHz, and the access bench 100 ps because it times edges. The design notes
+# record the looser settings that stopped ("Looser step control stops the whole-macro
+# runs again"); the chg, trtol28 and step1n variants below are those runs.
 FUNCTIONAL = "reltol=1e-4 trtol=14 cshunt=1e-17"
 LOOSE = "reltol=3e-4 cshunt=1e-17"
 SETTINGS = {
-    "checkerboard": ("trap", FUNCTIONAL, "1n"),
+    # a twentieth of the period: 1 ns at 50 MHz, 5 ns over the idle part of the 10 MHz cycles
+    "checkerboard": ("trap", FUNCTIONAL, "$&tmax"),
     "access": ("trap", "reltol=1e-4", "100p"),
     "wake": ("trap", FUNCTIONAL, "200p"),
     "active": ("trap", LOOSE, "1n"),
@@ -66,13 +69,12 @@ SETTINGS = {
 
 # other settings for a deck typed out outside CI, as NAME:VARIANT
 VARIANTS = {
-    "shunt": ("trap", FUNCTIONAL.replace("cshunt=1e-17", "cshunt=1e-16"), "1n"),
-    "gear": ("gear", FUNCTIONAL, "1n"),
-    "tight": ("trap", FUNCTIONAL.replace("reltol=1e-4", "reltol=1e-5"), "1n"),
+    "shunt": ("trap", FUNCTIONAL.replace("cshunt=1e-17", "cshunt=1e-16"), None),
+    "gear": ("gear", FUNCTIONAL, None),
+    "tight": ("trap", FUNCTIONAL.replace("reltol=1e-4", "reltol=1e-5"), None),
     "chg": ("trap", FUNCTIONAL + " chgtol=1e-13", None),
     "trtol28": ("trap", FUNCTIONAL.replace("trtol=14", "trtol=28"), None),
     "step1n": ("trap", FUNCTIONAL, "1n"),
-    "tp20": ("trap", FUNCTIONAL, "$&tmax"),
 }
 
 # decks that switch to gear below 0.9 V: trapezoidal integration stopped the 0.85 V,

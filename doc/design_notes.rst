@@ -793,3 +793,49 @@ with a split of 613.9 mV and a gap of 282.9 ps (``signoff sim
 signoff/arbos.toml checkerboard --corner tt --at vdd=0.85 --at
 period_ns=100``, run alone, not in a full CI run).
 
+
+Looser step control stops the whole-macro runs again (CI time)
+--------------------------------------------------------------
+
+The clean-clone CI of commit 68bf5e4 took 104.3 minutes against the 90 of
+the budget, and its macro rows kept all eight cores busy from start to
+end, so only less simulation shortens it. Five settings were tried on an
+eight-cycle slice of the checkerboard at tt, 1.2 V (the CI deck with its
+stop at 8 cycles, one thread each, seven slices sharing the cores), against
+7,694 Newton iterations and 1,832 time points for the CI setting:
+``reltol=2e-4`` took 5,897 iterations (-23%), ``reltol=3e-4`` 5,058 (-34%),
+``trtol=28`` 5,986 (-22%), ``chgtol=1e-13`` 4,366 (-43%),
+``abstol=1e-10`` changed nothing, and ``reltol=1e-3`` stopped at 31.1 ns.
+The two that loosen only the step control, and the wake bench with a longer
+step limit, were then run over whole decks
+(``python3 bench/gen_macro.py build/long checkerboard:chg wake:chg
+checkerboard:trtol28 wake:trtol28 wake:step1n``, then ``signoff sim
+bench/long.toml BENCH --corner ...`` with ``--at period_ns=20`` or 100,
+extracted array):
+
+- ``chgtol=1e-13`` stopped the checkerboard with 'timestep too small' at
+  ss, 1.08 V at 20.4 ns and at tt, 1.08 V at 80.3 ns.
+- ``trtol=28`` stopped the checkerboard at ss, 1.08 V at 372.4 ns, the
+  wake bench at ss at 192.1 ns and the 0.85 V, 10 MHz checkerboard (gear)
+  at 2.154 us.
+- The wake bench with the checkerboard's 1 ns step limit in place of its
+  200 ps stopped at fs at 34.9 ns and at sf at 37.0 ns, during the first
+  wake-up, as the step-limit note above found.
+
+Each stop names the reset buffer's node and falls where a regenerating
+latch or the VDDP ramp meets a longer step, as in the earlier notes, so the
+CI decks keep ``reltol=1e-4 trtol=14`` and their step limits. CI time was
+cut where no figure moves instead: the array restore bench takes a 20 ps
+step limit (3.4 minutes a run before, figures within 0.4 ps), the cell
+benches' post script reads its curves in plain Python (0.08 s a run
+against 0.19 s, most of it NumPy's import, the same figures on 1,200 CI
+run folders), and the drawn array's sign-off runs beside the tests and the
+macro's. The checkerboard's step limit is now a twentieth of the clock
+period, the same 1 ns at 50 MHz and 5 ns over the idle part of the 10 MHz
+cycles: the 0.85 V, 10 MHz run at tt (``signoff sim bench/long.toml
+checkerboard_tp20 --corner tt --at vdd=0.85 --at period_ns=100``, the deck
+that the CI deck now equals, run with one other simulation beside it) read
+0 errors in 512 bits in 75,242 iterations against 86,132 with 1 ns, with a
+split of 613.9 mV (613.9) and a gap of 283.1 ps (282.9). The 0.95 V,
+20 MHz sweep of ``make sweeps`` now takes 2.5 ns steps there and has not
+been run with them.

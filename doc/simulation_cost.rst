@@ -25,7 +25,7 @@ Settings
      - awake
      - trap, ``reltol=1e-4 trtol=14``; gear below 0.9 V
      - ``cshunt=1e-17`` (0.01 fF on every node)
-     - 1 ns
+     - a twentieth of the period: 1 ns at 50 MHz, 5 ns at 10 MHz
    * - access
      - asleep, VDDP discharged
      - trap, ``reltol=1e-4``
