@@ -833,8 +833,10 @@ run folders), and the drawn array's sign-off runs beside the tests and the
 macro's. The checkerboard's step limit is now a twentieth of the clock
 period, the same 1 ns at 50 MHz and 5 ns over the idle part of the 10 MHz
 cycles: the 0.85 V, 10 MHz run at tt (``signoff sim bench/long.toml
-checkerboard_tp20 --corner tt --at vdd=0.85 --at period_ns=100``, a
-variant deck that the CI deck now equals) read
+checkerboard_tp20 --corner tt --at vdd=0.85 --at period_ns=100``, on an
+uncommitted variant deck that the committed CI deck now equals, so that
+``signoff sim signoff/arbos.toml checkerboard --corner tt --at vdd=0.85
+--at period_ns=100`` repeats it) read
 0 errors in 512 bits in 75,242 iterations against 86,132 with 1 ns, with a
 split of 613.9 mV (613.9) and a gap of 283.1 ps (282.9). The 0.95 V,
 20 MHz sweep of ``make sweeps`` now takes 2.5 ns steps there and has not
