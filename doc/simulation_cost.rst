@@ -644,6 +644,43 @@ the 20 samples and six nominal runs of the old senseamp bench. The
 checkerboard deck now takes gear below 0.9 V, which was run at 0.85 V
 alone and not in a full CI run.
 
+``.ci/run`` on a clean clone of commit a79a6ae, run alone in the same way,
+took 86.7 minutes of wall time and 645.1 CPU-minutes (user 639.8, system
+5.3), within the 90-minute budget. The drawn array passed, the macro's 54
+rows were met with only ``cell_widths`` open, and the cost report ran to
+its end. The changes since 68bf5e4 cut simulation without dropping a run,
+a corner or a sequence, so every row and review finding keeps the run that
+covered it:
+
+- the checkerboard takes gear below 0.9 V and a step limit of a twentieth
+  of the period (1 ns at 50 MHz as before, 5 ns at 10 MHz): the 0.85 V,
+  10 MHz run took 75,242 iterations and 35.4 minutes and read 0 errors in
+  512 bits, with a split of 613.9 mV and a gap of 283.1 ps;
+- the array restore bench of the drawn array takes a 20 ps step limit in
+  place of its 2 ps print step: the array's rows took 74 s against 215 s,
+  with ``t_restore_ns`` within 0.4 ps at every corner (0.4189 ns at fs);
+- the cell benches' post script reads its curves in plain Python, about
+  0.1 CPU-second less for each of the 6,000 cell runs of the rows and the
+  2,000 of the planted fault ``cell_widths``, which took 332 s against
+  523 s for the planted faults;
+- ``make test`` runs the drawn array's sign-off beside the tests and the
+  start of the macro's, and prints its log when it ends.
+
+The macro's rows took 80.4 minutes and its planted faults 5.5. The 24
+whole-macro runs took 1,012,591 Newton iterations, 203,055 accepted and
+52,169 rejected time points. Every whole-macro run at 50 MHz took the same
+number of iterations as in the 68bf5e4 run and 2 to 16% less time
+(checkerboards 23.0 to 32.8 minutes, wake runs 22.5 to 25.3, access runs
+9.1 to 11.6), the first eight checkerboards 12 to 15% less. Of the 17.6
+minutes gained, about 9 come from the changes (the array's sign-off beside
+the macro's about 3.5, the planted faults 3.2, the cell runs' post script
+about 2) and the rest from this machine's speed on the same iterations, so
+on the machine of the 68bf5e4 run this CI would take about 95 minutes.
+The 400 offset samples took 23.8 minutes of ngspice (12.0 at tt, 11.8 at
+ff, -20 C). Looser step control, tried first, stopped runs at ss, sf and
+fs (design notes, "Looser step control stops the whole-macro runs
+again").
+
 Earlier CI runs
 ~~~~~~~~~~~~~~~
 

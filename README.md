@@ -68,19 +68,15 @@ then stop.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this repository
-at commit 68bf5e4 on 2026-12-27, run alone with `time` and an empty HOME
-(104.3 minutes of wall time and 748.2 CPU-minutes on eight cores), unless a
+at commit a79a6ae on 2026-12-27, run alone with `time` and an empty HOME
+(86.7 minutes of wall time and 645.1 CPU-minutes on eight cores), unless a
 row names another run. `signoff run signoff/arbos_array.toml` ended
 SIGNOFF PASS and `signoff run signoff/arbos.toml` ended SIGNOFF OPEN: all
 54 rows were met, and the one open item is the planted fault `cell_widths`,
 which `rsnm_spread` does not catch (design notes); the same patch is
-caught by `model_read_fail`. That CI run then failed in its cost report,
-because the stretch checkerboard at 0.85 V, 10 MHz had stopped with
-'timestep too small' 3.6 ns after the edge of its last read, and a stretch
-row gates nothing in signoff. The checkerboard deck now switches to gear
-integration below 0.9 V (commit after 68bf5e4). Run once alone at that
-corner, it read 0 errors in 512 bits in 86,132 iterations, with a split of
-613.9 mV and a gap of 282.9 ps; the full CI was not run again after it.
+caught by `model_read_fail`. The stretch checkerboard at 0.85 V, 10 MHz,
+which had stopped in the CI run of commit 68bf5e4, ran to its end with
+gear integration below 0.9 V.
 The datasheet, `doc/datasheet.rst`, gives
 the figures in full.
 **Extracted** marks a figure from the extracted bitcell, switch or
@@ -93,7 +89,7 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 |---|---|---|---|---|
 | checkerboard and inverse, bit errors (512 bits a run) | 0 | 0 | all ten runs, five corners at 1.08 and 1.32 V | extracted |
 | function at typical, bit errors (512 bits) | 0 | 0 | tt, 1.2 V, 27 C | extracted |
-| checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 (gear below 0.9 V, run alone after the CI run; it stopped in that CI run) | tt | extracted |
+| checkerboard at 0.85 V and 10 MHz (stretch) | 0 | 0 (gear below 0.9 V) | tt | extracted |
 | read access time, clock edge to sense output | 5 ns | 2.54 ns | ss, 1.08 V, 85 C, after a wake-up | extracted |
 | sleep release to READY | 120 ns | 100.02 ns | ss; wake at all five corners, access at ss, -20 and 85 C, and ff, -20 C | extracted |
 | pattern read back after wake-up, bit errors (528 bits) | 0 | 0 | all five corners | extracted |
@@ -119,15 +115,15 @@ the schematic". **Schematic** marks a figure with no drawn block in it.
 | project: VDDC restored before WL falls, slack | 0 ns | 4.95 ns | ss, 0.95 V | extracted |
 | project: lowest VDDC in the assist pulse | 0.45 V | 0.669 V | ff, 0.95 V | extracted |
 | project: input setup and hold needed at the pins | 0.3 ns each | 0.255 ns, 0.159 ns | ss, -20 C, 0.95 V | schematic |
-| project: sleep with every input high, VDD and pin current; VDDP | 3 uA; 0.2 V | 0.678 uA; 0.030 V | ff, 1.32 V, 85 C | extracted |
+| project: sleep with every input high, VDD and pin current; VDDP | 3 uA; 0.2 V | 0.678 uA; 0.029 V | ff, 1.32 V, 85 C | extracted |
 | project: Q edges from entry edge 2 to ISO; Q bits at 1 after wake-up | 0; 0 | 0; 0 | wake, all five corners | extracted |
 | project: VDDC back within 5% after WA falls through arbos_iso, drawn array | 0.45 ns | 0.419 ns | fs | extracted |
 | project: LU.b and wide-metal violations, drawn array | 0, 0 | 0, 0 | own check | drawn layout |
 | project: log10 of the model's read-fail probability of one cell at 0.95 V | -40 | -47.1 | tt, 27 C | model |
 
-The 23 whole-macro runs of the rows in that CI took 1,067,704 Newton
-iterations in all, counting the 132,932 of the stopped 0.85 V run up to
-its stop, against 981,778 in the CI run of commit ce901aa. The
+The 24 whole-macro runs of the rows in that CI took 1,012,591 Newton
+iterations in all, against 981,778 in the CI run of commit ce901aa, whose
+access runs started awake and whose amplifier had no XL and XR reset. The
 checkerboard and active decks start awake, the access and wake decks
 asleep, and every whole-macro deck but the sleep decks uses trapezoidal
 integration, with gear in the checkerboard below 0.9 V (Simulation cost).
