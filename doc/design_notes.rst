@@ -791,7 +791,10 @@ before (Simulation cost). The 50 MHz decks keep trapezoidal integration.
 With it the 0.85 V run read 0 errors in 512 bits in 86,132 iterations,
 with a split of 613.9 mV and a gap of 282.9 ps (``signoff sim
 signoff/arbos.toml checkerboard --corner tt --at vdd=0.85 --at
-period_ns=100``, run alone, not in a full CI run).
+period_ns=100``, run alone, not in a full CI run). In the clean-clone CI
+run of commit a79a6ae, with gear and the step limit of a twentieth of the
+period (note below), it ran to its end with 0 errors in 512 bits in 75,242
+iterations.
 
 
 Looser step control stops the whole-macro runs again (CI time)

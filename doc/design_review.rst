@@ -490,7 +490,10 @@ benches, post scripts and documents, beside the clean-clone CI run of
 commit 046ca85, and ran no simulation of its own. The CI rows named below
 ran in ``.ci/run`` on a clean clone of commit 68bf5e4, which met all 54
 rows and then failed in its cost report on the stopped 0.85 V stretch run
-(design notes, "Trapezoidal integration stops the 0.85 V checkerboard").
+(design notes, "Trapezoidal integration stops the 0.85 V checkerboard"),
+and again, with the same figures and the stretch run at its end, on a
+clean clone of commit a79a6ae, which passed in 86.7 minutes (Simulation
+cost).
 
 .. list-table::
    :header-rows: 1
