@@ -54,10 +54,12 @@ PRESET_CHECK = [(r, r) for r in range(WORDS)]
 # record the looser settings that stopped ("Looser step control stops the whole-macro
 # runs again"); the chg, trtol28 and step1n variants below are those runs.
 FUNCTIONAL = "reltol=1e-4 trtol=14 cshunt=1e-17"
+# a step limit of a twentieth of the clock period, set by the deck's .csparam tmax
+PERIOD_STEP = "$&tmax"
 LOOSE = "reltol=3e-4 cshunt=1e-17"
 SETTINGS = {
     # a twentieth of the period: 1 ns at 50 MHz, 5 ns over the idle part of the 10 MHz cycles
-    "checkerboard": ("trap", FUNCTIONAL, "$&tmax"),
+    "checkerboard": ("trap", FUNCTIONAL, PERIOD_STEP),
     "access": ("trap", "reltol=1e-4", "100p"),
     "wake": ("trap", FUNCTIONAL, "200p"),
     "active": ("trap", LOOSE, "1n"),
@@ -326,7 +328,7 @@ def deck(name, variant=None):
     stop = f"{{{len(cycles) + 0.2}*tp}}"
     lines += [
         f".csparam tstop = {stop}",
-        *([".csparam tmax = {tp/20}"] if step == "$&tmax" else []),
+        *([".csparam tmax = {tp/20}"] if step == PERIOD_STEP else []),
         ".csparam supply = {vdd}",
         "* KLU takes half the time of the default solver here",
         f".options klu method={method} {tolerance}",
