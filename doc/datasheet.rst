@@ -109,11 +109,19 @@ Pins
    * - RESET_N
      - input
      - VDD
-     - asynchronous reset of the sequencer to the asleep state
+     - asynchronous reset of the sequencer to the asleep state. Must be low
+       at power-up until VDD and VDDSEQ are within 0.95 to 1.32 V. READY is
+       not valid before RESET_N has been low once
    * - READY
      - output
      - VDD
      - 1 when accesses are accepted
+
+RESET_N must be held low while the supplies come up, because the
+sequencer's flops power up in any state. READY, once at 1, stays at 1
+while SLEEP is low, so a power-up state with READY at 1 can show READY
+while a header segment is still off, ISO clamps the word lines and Q is
+gated to 0. A write started then is lost and a read returns 0.
 
 The input pins drive transistor gates only, so the host may hold any level
 on them in sleep. CLK must run for four cycles after SLEEP rises and may
@@ -166,12 +174,13 @@ Timing
      - from
    * - setup of A, D, EN, WE to CLK
      - 0.3 ns (needed 0.255 ns)
-     - worst at ss, -20 C, 0.95 V; rows ``input_setup``, every corner at
-       0.95 and 1.32 V
+     - pin edges of ``inreg_timing`` (below); worst at ss, -20 C, 0.95 V;
+       rows ``input_setup``, every corner at 0.95 and 1.32 V
      - schematic
    * - hold of A, D, EN, WE after CLK
      - 0.3 ns (needed 0.159 ns)
-     - worst at ss, -20 C, 0.95 V; row ``input_hold``
+     - pin edges of ``inreg_timing`` (below); worst at ss, -20 C, 0.95 V;
+       row ``input_hold``
      - schematic
    * - read access, CLK to Q
      - at most 5 ns; 2.48 ns worst
@@ -191,8 +200,15 @@ Timing
      - extracted
 
 Setup and hold are measured at the pins between 50% points by bisection of
-each data edge against CLK (``inreg_timing``). Every whole-macro bench
-changes its inputs exactly 0.3 ns after the edge.
+each data edge against CLK (``inreg_timing``). The bench drives CLK
+through the kit's ``sg13g2_buf_8`` and each input through
+``sg13g2_buf_4``, both on VDD and from sources with 100 ps edges, with no
+wire on the pins. CLK carries the control block and the clock inputs of
+the sequencer's flops, A, D and WE their input flops, and EN its AND with
+READY ahead of its flop. The stated 0.3 ns applies to pin edges as fast
+as these. Slower input or clock edges, as from a small driver or a long
+wire, need a longer setup, EN first, and 0.3 ns is not enough for them.
+Every whole-macro bench changes its inputs exactly 0.3 ns after the edge.
 
 .. image:: access.png
 

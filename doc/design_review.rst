@@ -603,3 +603,9 @@ cost).
      - ``make long-checkerboard`` at ss and sf, outside CI, decks of commit
        7dd4723 with the amplifier of commit 3f84f87; ``bench/long.toml``
        holds the variants. Tests of the generator's variants.
+   * - C7
+     - The documents asked for no RESET_N at power-up, when READY may start
+       at 1, and named no input edges behind the 0.3 ns setup and hold.
+     - major
+     - Datasheet (Pins, Timing) and README state both.
+     - documents only

@@ -48,13 +48,17 @@ faults with the run behind each figure.
 | D[15:0] | input | VDDP | write data |
 | Q[15:0] | output | VDD | read data, held through writes and through sleep entry until ISO rises; 0 while ISO is 1 and after wake-up until the first read |
 | SLEEP | input | VDD | 1 requests sleep, sampled at the rising edge |
-| RESET_N | input | VDD | asynchronous reset of the sequencer to the asleep state |
+| RESET_N | input | VDD | asynchronous reset of the sequencer to the asleep state. Must be low at power-up until VDD and VDDSEQ are within 0.95 to 1.32 V. READY is not valid before RESET_N has been low once |
 | READY | output | VDD | 1 when accesses are accepted |
 
 A, D, EN and WE must be stable from 0.3 ns before to 0.3 ns after the rising
 edge of CLK, measured at the pins between the 50% points, from 0.95 to
-1.32 V. The setup is worst at ss, -20 C, 0.95 V, where the `inreg_timing`
-bench needs 0.255 ns (EN), and the rows `input_setup` and `input_hold` hold
+1.32 V. These times hold for the pin edges of the `inreg_timing` bench,
+which drives CLK through the kit's `sg13g2_buf_8` and each input through
+`sg13g2_buf_4`, from sources with 100 ps edges and with no wire on the
+pins. Slower input or clock edges, as from a small driver or a long wire,
+need a longer setup, EN first, and 0.3 ns is not enough for them. The
+setup is worst at ss, -20 C, 0.95 V, where the bench needs 0.255 ns (EN), and the rows `input_setup` and `input_hold` hold
 both times to 0.3 ns at every corner at 0.95 and 1.32 V. The hold also
 covers the 0.85 V stretch supply, where a falling bit of A, D or WE needs
 0.259 ns at ss, -20 C, but EN needs 0.41 ns of setup there (schematic,
