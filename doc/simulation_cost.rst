@@ -681,6 +681,20 @@ ff, -20 C). Looser step control, tried first, stopped runs at ss, sf and
 fs (design notes, "Looser step control stops the whole-macro runs
 again").
 
+``.ci/run`` on a clean clone of commit ddf0297, which changes only
+documents since a79a6ae, run alone in the same way on another day, took
+127.6 minutes of wall time and 944.9 CPU-minutes (user 937.0, system 7.9),
+over the 90-minute budget. It met the same 54 rows with only
+``cell_widths`` open, the drawn array passed, and every whole-macro run took
+exactly the iterations of the a79a6ae run (1,012,591 in all), with the
+same offset figures (21.01 mV at tt, 22.87 mV at ff, -20 C). Each run
+took about 46% more CPU time for the same work (checkerboards 38.4 to
+44.2 minutes, the 10 MHz run 54.3, wake runs 30.0 to 33.1, the 400 offset
+samples 40.6 minutes of ngspice), so the machine alone set the difference.
+The macro's rows took 117.5 minutes and its planted faults 8.6. The budget
+therefore holds only on a machine about as fast as that of the a79a6ae
+run.
+
 Earlier CI runs
 ~~~~~~~~~~~~~~~
 
