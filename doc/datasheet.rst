@@ -117,11 +117,11 @@ Pins
      - VDD
      - 1 when accesses are accepted
 
-RESET_N must be held low while the supplies come up, because the
-sequencer's flops power up in any state. READY, once at 1, stays at 1
-while SLEEP is low, so a power-up state with READY at 1 can show READY
-while a header segment is still off, ISO clamps the word lines and Q is
-gated to 0. A write started then is lost and a read returns 0.
+The reset at power-up is needed because the sequencer's flops power up in
+any state, and READY, once at 1, stays at 1 while SLEEP is low. Without
+it READY can read 1 while a header segment is still off, ISO clamps the
+word lines and Q is gated to 0. A write started then is lost and a read
+returns 0.
 
 The input pins drive transistor gates only, so the host may hold any level
 on them in sleep. CLK must run for four cycles after SLEEP rises and may

@@ -55,19 +55,19 @@ A, D, EN and WE must be stable from 0.3 ns before to 0.3 ns after the rising
 edge of CLK, measured at the pins between the 50% points, from 0.95 to
 1.32 V. These times hold for the pin edges of the `inreg_timing` bench,
 which drives CLK through the kit's `sg13g2_buf_8` and each input through
-`sg13g2_buf_4`, from sources with 100 ps edges and with no wire on the
-pins. Slower input or clock edges, as from a small driver or a long wire,
-need a longer setup, EN first, and 0.3 ns is not enough for them. The
-setup is worst at ss, -20 C, 0.95 V, where the bench needs 0.255 ns (EN), and the rows `input_setup` and `input_hold` hold
-both times to 0.3 ns at every corner at 0.95 and 1.32 V. The hold also
-covers the 0.85 V stretch supply, where a falling bit of A, D or WE needs
-0.259 ns at ss, -20 C, but EN needs 0.41 ns of setup there (schematic,
-design notes). Every whole-macro bench changes its inputs exactly 0.3 ns
-after the edge. SLEEP goes to the sequencer's library flops,
-which the kit's flow times with SLEEP arriving up to 4 ns after CLK. The
-input pins drive transistor gates only, so the host may keep any level on
-them during sleep. CLK must run for four cycles after SLEEP rises and may
-then stop.
+`sg13g2_buf_4`, from sources with 100 ps edges and with no wire on the pins.
+Slower input or clock edges, as from a small driver or a long wire, need a
+longer setup, EN first, and 0.3 ns is not enough for them. The setup is
+worst at ss, -20 C, 0.95 V, where the bench needs 0.255 ns (EN), and the
+rows `input_setup` and `input_hold` hold both times to 0.3 ns at every
+corner at 0.95 and 1.32 V. The hold also covers the 0.85 V stretch supply,
+where a falling bit of A, D or WE needs 0.259 ns at ss, -20 C, but EN needs
+0.41 ns of setup there (schematic, design notes). Every whole-macro bench
+changes its inputs exactly 0.3 ns after the edge. SLEEP goes to the
+sequencer's library flops, which the kit's flow times with SLEEP arriving up
+to 4 ns after CLK. The input pins drive transistor gates only, so the host
+may keep any level on them during sleep. CLK must run for four cycles after
+SLEEP rises and may then stop.
 
 ## Results
 
